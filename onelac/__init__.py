@@ -1,0 +1,1 @@
+"""ONELAC event extractor"""

@@ -1,0 +1,105 @@
+"""Bench figures from a raw file"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import raw
+from .events import (EVENT_NODES, SELECT_BITS, TOP, align, armed_level, decode_events,
+                     ideal_crossings, legal_state, ramp_thresholds)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def progress(text):
+    # figures are the only lines with an equals sign
+    print(text.replace("=", ":"))
+
+
+def load(path, names):
+    progress(f"reading {path}")
+    t, vectors = raw.read(path, names)
+    events, wraps = decode_events(t, vectors)
+    progress(f"{len(t)} points to {t[-1] * 1e6:.3f} us, {len(events)} events and {len(wraps)} wraps")
+    return t, vectors, events
+
+
+def compare(t, vectors, events, t_start, k0):
+    ideal = ideal_crossings(t, vectors["src"], t_start, k0)
+    progress(f"{len(ideal)} ideal crossings from {t_start * 1e6:.3f} us at level {k0}")
+    result = align(ideal, events)
+    for crossing in result.missed:
+        progress(f"missed {'up' if crossing.up else 'down'} to {crossing.level} at {crossing.time * 1e6:.3f} us")
+    for event in result.extra:
+        progress(f"extra {'up' if event.up else 'down'} to {event.level} at {event.time * 1e6:.3f} us")
+    return result
+
+
+def run_events(args):
+    t, vectors, events = load(args.raw, ["src"] + EVENT_NODES)
+    result = compare(t, vectors, events, args.start, args.level)
+    figure("missed_events", len(result.missed))
+    figure("extra_events", len(result.extra))
+    figure("event_count", len(events))
+    if result.worst_error is None:
+        raise ValueError("no event matched a crossing, so there is no time error")
+    figure("worst_time_error_us", result.worst_error * 1e6)
+
+
+def run_wake(args):
+    t, vectors, events = load(args.raw, ["src", "armed"] + EVENT_NODES + SELECT_BITS)
+    armed, k = armed_level(t, vectors)
+    source = float(np.interp(armed, t, vectors["src"]))
+    legal = legal_state(source, k)
+    progress(f"armed at {armed * 1e6:.3f} us with level {k}, source {source:.4f} V, "
+          f"{'legal' if legal else 'not a legal state'}")
+    result = compare(t, vectors, events, armed, k)
+    wrong = len(result.extra) + (0 if legal else 1)
+    figure("wrong_events", wrong)
+    figure("missed_events", len(result.missed))
+    if not result.pairs:
+        raise ValueError("no correct event after the release")
+    figure("first_event_us", (result.pairs[0][1].time - args.release) * 1e6)
+
+
+def run_ramp(args):
+    t, vectors, events = load(args.raw, ["src", "vin", "up", "dn"] + EVENT_NODES)
+    result = compare(t, vectors, events, args.start, args.level)
+    figure("missed_events", len(result.missed))
+    figure("extra_events", len(result.extra))
+    errors = ramp_thresholds(t, vectors, events)
+    figure("threshold_error_mv", max(abs(error) for error in errors) * 1e3)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.post",
+                                     description="Print a bench's figures from its raw file.")
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    for kind, run in (("events", run_events), ("ramp", run_ramp)):
+        command = kinds.add_parser(kind)
+        command.add_argument("raw")
+        command.add_argument("--start", type=float, required=True, help="stimulus start, s")
+        command.add_argument("--level", type=int, required=True, help="parked level")
+        command.set_defaults(run=run)
+    command = kinds.add_parser("wake")
+    command.add_argument("raw")
+    command.add_argument("--release", type=float, required=True, help="power-down release, s")
+    command.set_defaults(run=run_wake)
+    args = parser.parse_args(argv)
+
+    # check the parked level
+    if getattr(args, "level", 0) not in range(TOP + 1):
+        parser.error(f"level {args.level} is outside 0 to {TOP}")
+    try:
+        args.run(args)
+    except ValueError as error:
+        print(f"onelac.post {args.kind}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
