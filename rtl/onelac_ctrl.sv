@@ -21,6 +21,7 @@ module onelac_ctrl (
   localparam int unsigned SETTLE_CYCLES = 20;
   localparam int unsigned TRIAL_CYCLES  = 4;
   localparam logic [4:0]  LEVEL_MAX     = 5'd31;
+  localparam logic [4:0]  FIRST_TRIAL   = 5'd16;
 
   // Binary codes fill the state space, so a disturbed register still lands
   // in a legal state, and the default branch returns to OFF regardless.
@@ -170,6 +171,11 @@ module onelac_ctrl (
     if (state_next == ACQUIRE && searching_next) begin
       trial_next  = result_next | (5'd1 << trial_bit_next);
       select_next = trial_next - 5'd1;
+    end else if (state_next == OFF || state_next == SETTLE) begin
+      // Park the upper tree on the first trial tap, so the comparator has
+      // the whole settling time for the largest step of the search.
+      trial_next  = 5'd0;
+      select_next = FIRST_TRIAL - 5'd1;
     end else begin
       trial_next  = 5'd0;
       select_next = level_next;
@@ -190,8 +196,8 @@ module onelac_ctrl (
       stamp        <= 16'd0;
       pd_ana       <= 1'b1;
       armed        <= 1'b0;
-      sel_hi       <= 5'd0;
-      sel_lo       <= 5'd0;
+      sel_hi       <= FIRST_TRIAL - 5'd1;
+      sel_lo       <= FIRST_TRIAL - 5'd2;
     end else begin
       state        <= state_next;
       level        <= level_next;

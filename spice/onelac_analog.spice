@@ -20,5 +20,12 @@ xtree_lo tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 pda vth_lo vdda vssa onelac_tree
 
 xbias pda ibias vdda vssa onelac_bias
+* wire loads, estimated
+xcvin vin vssa cparasitic C=20f
+xcvthhi vth_hi vssa cparasitic C=20f
+xcvthlo vth_lo vssa cparasitic C=20f
+xcibias ibias vssa cparasitic C=10f
+xcpda pda vssa cparasitic C=10f
+
 xwindow vin vth_hi vth_lo ibias pda up dn vdda vssa onelac_window
 .ends onelac_analog

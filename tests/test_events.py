@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 from onelac import events as ev
-from onelac import raw
 from onelac.events import Crossing, Event, threshold
 from test_raw import write_raw
 
@@ -51,7 +50,7 @@ def pwl(t, changes, high, edge=EDGE):
 
 
 def breakpoints(events):
-    return [time + offset for event in events for time in [event.time]
+    return [event.time + offset for event in events
             for offset in (0, EDGE / 2, EDGE, 1.5 * EDGE, CLOCK, CLOCK + EDGE)]
 
 

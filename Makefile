@@ -1,0 +1,56 @@
+# ONELAC build and test
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+CELLS := onelac_string onelac_tree onelac_bias onelac_window onelac_pdshift
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+COSIM := build/cosim/onelac_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists cosim demo test pytest signoff clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf cell from its schematic
+build/netlist/%.spice: cells/%.sch xschemrc
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+cosim: $(COSIM)
+
+# Build the control logic for d_cosim; vlnggen exits 0 on a failed build, so the
+# library is checked by name. Host compiler flags are cleared to keep -march out.
+$(COSIM): rtl/onelac_ctrl.sv rtl/onelac_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && env -u CXXFLAGS -u CPPFLAGS -u CFLAGS ngspice vlnggen -- -j 2 --top-module onelac_cosim \
+	    ../../rtl/onelac_ctrl.sv ../../rtl/onelac_cosim.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# Run the full-scale sine at the typical corner and write the event table and a plot
+demo: all
+	signoff sim signoff/onelac.toml sine_full --corner tt
+	$(PYTHON) -m onelac.demo build/signoff/onelac.sim.sine_full/spec/sine_full/tt/sine_full.raw \
+	    --start 10.5e-6 --level 15 --out build/demo
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* ONELAC bench rig
+* The bench around the macro: references, clock, reset, control logic and kit buffers.
+* A bench that includes it gives vdda (source vvdda), the input node vin and the stimulus.
+.include "$ROOT/spice/onelac_analog.spice"
+.param t_release=0.5u pd_after=0
+
+* references through 200 Ohm each, logic supply
+vrh rh 0 0.5
+rrh rh vrefh 200
+vrl rl 0 0.1
+rrl rl vrefl 200
+vvddd vddd 0 {vddd}
+
+* 8 MHz clock through 50 Ohm with 1 ns edges into a kit buffer
+vclk clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n)
+rclk clk_src clk_pad 50
+xbclk clk clk_pad vddd 0 sg13g2_buf_1
+
+* reset, then power-down released at t_release
+vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
+vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after})
+
+* comparator outputs into kit buffers, which stand for the synchroniser inputs
+xbup up_s up vddd 0 sg13g2_buf_1
+xbdn dn_s dn vddd 0 sg13g2_buf_1
+
+* control logic through d_cosim, bridges with their delays set
+.model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.1n fall_delay=0.1n
+.model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=1n t_fall=1n
+.model control d_cosim simulation="$ROOT/build/cosim/onelac_cosim.so" delay=1n
+aindig [clk rst_n pd_req up_s dn_s] [d_clk d_rst_n d_pd d_up d_dn] to_digital
+actrl [d_dn d_up d_pd d_rst_n d_clk]
++ [ d_armed d_ev_wrap d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2
++ d_t1 d_t0 d_ev_up d_ev_valid d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi4 d_shi3 d_shi2 d_shi1 d_shi0
++ d_pd_ana ] control
+aoutana
++ [ d_armed d_ev_wrap d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2
++ d_t1 d_t0 d_ev_up d_ev_valid d_slo4 d_slo3 d_slo2 d_slo1 d_slo0 d_shi4 d_shi3 d_shi2 d_shi1 d_shi0
++ d_pd_ana ]
++ [ armed ev_wrap ev_time15 ev_time14 ev_time13 ev_time12 ev_time11 ev_time10 ev_time9 ev_time8
++ ev_time7 ev_time6 ev_time5 ev_time4 ev_time3 ev_time2 ev_time1 ev_time0 ev_up ev_valid sel_lo4
++ sel_lo3 sel_lo2 sel_lo1 sel_lo0 sel_hi4 sel_hi3 sel_hi2 sel_hi1 sel_hi0 pd_ana ] to_analog
+
+* logic outputs into the core through kit buffers on vddd
+xbpd pd_core pd_ana vddd 0 sg13g2_buf_1
+xbsh0 shi0 sel_hi0 vddd 0 sg13g2_buf_1
+xbsh1 shi1 sel_hi1 vddd 0 sg13g2_buf_1
+xbsh2 shi2 sel_hi2 vddd 0 sg13g2_buf_1
+xbsh3 shi3 sel_hi3 vddd 0 sg13g2_buf_1
+xbsh4 shi4 sel_hi4 vddd 0 sg13g2_buf_1
+xbsl0 slo0 sel_lo0 vddd 0 sg13g2_buf_1
+xbsl1 slo1 sel_lo1 vddd 0 sg13g2_buf_1
+xbsl2 slo2 sel_lo2 vddd 0 sg13g2_buf_1
+xbsl3 slo3 sel_lo3 vddd 0 sg13g2_buf_1
+xbsl4 slo4 sel_lo4 vddd 0 sg13g2_buf_1
+
+* the macro
+xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn vdda vddd 0 onelac_analog

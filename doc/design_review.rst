@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it, and a second time later from the specification and the plan alone. Each finding below gives the failing case, its severity, the fix that is now in the design, and the test or run that covers it. Where a part is not built yet, the run that will cover it is named and the part stands in signoff/pending.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The wake sequence swallows the first crossings when the stimulus starts at the release (6 to 8 missed events in sine_half).
+     - serious
+     - Every testbench parks its input mid-step and starts the stimulus 10 us after the release. The ideal list starts there, from the parked level.
+     - every whole-circuit testbench (sine_half, sine_full, ramp, ripple)
+   * - 2
+     - A fixed 0 to 1 us match window scores a correct macro wrong where the source moves slowly (T(31) in sine_half).
+     - serious
+     - In-order alignment by level and direction, with an acceptance window from half an LSB before the level to half an LSB past it (or the turn), plus 620 ns and one timer period.
+     - tests/test_events.py, the T(31) cases with the threshold shifted 5 mV each way
+   * - 3
+     - A power-down switch at the top of the string pulls T(31) 2.3 mV low and barely conducts at slow_cold.
+     - serious
+     - A short NMOS switch at the vrefl end, 20 um wide.
+     - the tree testbench (tap0_error_mv, tap31_error_mv) and the ramp's threshold_error_mv
+   * - 4
+     - About 26 static gates on vdda leak 0.24 to 1 uA at 100 C in power-down.
+     - serious
+     - Every gate on vdda sits behind a minimum PMOS header that pd turns off.
+     - the powerdown testbench at fast_hot, with the vdda, vrefh and vrefl currents printed apart
+   * - 5
+     - At 1 uA per input device the comparator delay reaches 205 ns and the ramp lag 1 mV.
+     - serious
+     - 2 uA per input device, a delay budget of 200 ns and a lag budget of 0.63 mV.
+     - the window testbench (delay_up_ns, delay_dn_ns, delay_slow_ns, offset_mv)
+   * - 6
+     - The binary search can leave a falling input one level off, so the wake result depends on the clock phase.
+     - moderate
+     - The wake testbench starts its ideal list at armed from the loaded k, and counts an illegal load as a wrong event.
+     - the wake testbench (first_event_us, wrong_events)
+   * - 7
+     - An input beyond either end never arms, because the clamped comparator stays high.
+     - moderate
+     - The quiet test ignores dn at k = 0 and up at k = 31.
+     - the ramp testbench, parked below T(0); a logic testbench case at each end (not built yet)
+   * - 8
+     - A ramp that turns exactly at T(0) never measures the (0, down) threshold of some samples.
+     - moderate
+     - The ramp runs from 0.0875 V to 0.5 V and back, and parks at 0.0875 V.
+     - the ramp testbench
+   * - 9
+     - The 16-bit time stamp wraps every 8.19 ms without a marker.
+     - moderate
+     - A wrap event (ev_wrap) each time the counter wraps while armed.
+     - the logic testbench (not built yet)
+   * - 10
+     - The 16-sample ramp dominates the transistor time of CI.
+     - moderate
+     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README.
+     - the README's results; the planted faults (not built yet)
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The lower half of the range is required only at tt, while the PMOS pair's headroom near 0.094 V at fast_hot is about 0.15 V against 0.13 V needed.
+     - serious
+     - The whole period runs at every corner, and the comparator delay is held at 0.1 V.
+     - the project rows period_missed_corners, period_extra_corners and window_delay_bottom
+   * - 2
+     - The ripple and wake rows pass when events are missing or a false event comes first.
+     - serious
+     - Project rows hold ripple.missed_events and wake.wrong_events at zero at every corner.
+     - the project rows ripple_missed and wake_wrong
+   * - 3
+     - The 1 MHz ripple is locked to the clock, so its disturbance is sampled at four phases only.
+     - moderate
+     - The ripple testbench is repeated with the 1 MHz part delayed by a quarter, a half and three quarters of a clock period.
+     - the project rows ripple_phase_extra and ripple_phase_missed
+   * - 4
+     - pd_ana from vddd leaves the vdda headers at Vsg = 0.18 V with vddd at 1.08 V and vdda at 1.26 V.
+     - serious
+     - A cross-coupled level shifter (onelac_pdshift), not behind a header, drives every pd input of the core from vdda.
+     - the project row powerdown_low_vddd (fast_hot, vddd 1.08 V)
+   * - 5
+     - A power-down request that falls inside a clock edge's setup window can leave a one-hot sequencer in no state.
+     - serious
+     - pd passes a two-flop synchroniser, and the state register is binary with a default branch to OFF. The two cycles are in the wake time (6.0 us to armed).
+     - the wake testbench; the logic testbench (not built yet)
