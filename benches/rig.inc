@@ -25,7 +25,7 @@ xbup up_s up vddd 0 sg13g2_buf_1
 xbdn dn_s dn vddd 0 sg13g2_buf_1
 
 * control logic through d_cosim, bridges with their delays set
-.model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=0.1n fall_delay=0.1n
+.model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=1n t_fall=1n
 .model control d_cosim simulation="$ROOT/build/cosim/onelac_cosim.so" delay=1n
 aindig [clk rst_n pd_req up_s dn_s] [d_clk d_rst_n d_pd d_up d_dn] to_digital

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -21,6 +22,11 @@ def progress(text):
 
 def load(path, names):
     progress(f"reading {path}")
+
+    # ngspice runs on with every logic output at zero when the library does not load
+    log = Path(path).with_name("run.log")
+    if log.exists() and "d_cosim failed to load" in log.read_text(errors="replace"):
+        raise ValueError(f"{log}: the control logic library did not load")
     t, vectors = raw.read(path, names)
     events, wraps = decode_events(t, vectors)
     progress(f"{len(t)} points to {t[-1] * 1e6:.3f} us, {len(events)} events and {len(wraps)} wraps")

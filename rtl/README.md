@@ -30,12 +30,12 @@ The wake sequencer has the states below. A synchronised pd returns it to OFF fro
 
 | state | pd_ana | armed | action |
 |---|---|---|---|
-| OFF | 1 | 0 | holds k at 0 until pd falls |
-| SETTLE | 0 | 0 | waits 20 cycles |
+| OFF | 1 | 0 | holds k at 0 and parks the upper tree on T(16) until pd falls |
+| SETTLE | 0 | 0 | waits 20 cycles, upper tree still on T(16) |
 | ACQUIRE | 0 | 0 | 5-step binary search on the upper comparator (4 cycles a step), loads k, then tracks without events until 3 unblanked cycles pass with both inputs low |
 | TRACK | 0 | 1 | tracks and emits an event for every step |
 
-During a search step, sel_hi is set to the trial level minus one, so the upper comparator tests the trial tap itself. Loading k counts as a step for blanking, because both synchronisers still hold decisions that were taken on the trial taps. From the falling edge of pd to armed takes 48 cycles (6.0 us): 2 in the pd synchroniser, 20 in SETTLE, 20 in the search and 6 for blanking and the quiet test.
+During a search step, sel_hi is set to the trial level minus one, so the upper comparator tests the trial tap itself. The first trial tap, T(16), is already selected in OFF and SETTLE, because the largest step of the search would otherwise leave the comparator too little time to recover. Loading k counts as a step for blanking, because both synchronisers still hold decisions that were taken on the trial taps. From the falling edge of pd to armed takes 48 cycles (6.0 us): 2 in the pd synchroniser, 20 in SETTLE, 20 in the search and 6 for blanking and the quiet test.
 
 The time-stamp counter runs from reset, also in power-down. When it wraps while armed, a wrap event is emitted (ev_wrap = 1, ev_up = 0, ev_level = k) with ev_time 0. If a level event is taken in that cycle, the level event is emitted first and the wrap event follows in the next cycle with ev_time 1.
 
