@@ -42,15 +42,18 @@ demo: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run every configuration whole, then print the open items whatever the verdict
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	grep -v '^#' signoff/pending | grep -v '^$$'; \
+	exit $$status
 
 test: all pytest signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -63,7 +63,7 @@ First round
    * - 10
      - The 16-sample ramp dominates the transistor time of CI.
      - moderate
-     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README.
+     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README. One run took 481 s, over the 6 minutes at which the plan would drive the tree selects from testbench steps. The control logic was kept in the loop, because the whole CI run took 23 minutes on 8 cores, inside the 30 minutes aimed at.
      - the README's results; the planted faults (not built yet)
 
 Second round
@@ -81,7 +81,7 @@ Second round
    * - 1
      - The lower half of the range is required only at tt, while the PMOS pair's headroom near 0.094 V at fast_hot is about 0.15 V against 0.13 V needed.
      - serious
-     - The whole period runs at every corner, and the comparator delay is held at 0.1 V.
+     - The whole period runs at every corner, and the comparator delay is held at 0.1 V. The load devices are 10u/10u, so their Vgs stays near 0.21 V at fast_hot. An operating-point run of the onelac_window schematic at fast_hot, outside CI, gave the pair 0.147 V of Vsd at vin = 0.09 V.
      - the project rows period_missed_corners, period_extra_corners and window_delay_bottom
    * - 2
      - The ripple and wake rows pass when events are missing or a false event comes first.

@@ -22,13 +22,43 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads), simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or an extracted layout yet. The runs are those of `make test`, which calls `signoff run signoff/onelac.toml`; the table was taken from build/signoff/onelac/spec/values.csv of the run named in the last column.
+Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit 7cad5d5 on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Each result is the worst over the corners listed, and the last column names the testbench that made it.
 
-| Figure | Limit | Result | Corners | Run |
+| Figure (row) | Limit | Result | Corners | Testbench |
 |---|---|---|---|---|
-RESULTS
+| Missed events, half period of the full-scale 10 kHz sine about the upper peak (sine_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_half |
+| Extra events, the same half period (sine_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_half |
+| Missed events, one whole period through both clamps (period_missed) | at most 0 events | 0 events | tt | sine_full |
+| Extra events, one whole period through both clamps (period_extra) | at most 0 events | 0 events | tt | sine_full |
+| Worst of the 62 thresholds against ideal, slow ramp, untrimmed (threshold) | at most 6.25 mV | 2.068 mV | tt, 16 mismatch samples | ramp |
+| Extra events under 50 mVpp at 1 MHz and 20 mVpp at 25 MHz on vdda (ripple_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot | ripple |
+| Power-down release to the first correct event (wake) | at most 10 us | 7.441 us | tt, slow_cold, fast_hot | wake |
+| Bias start-up from zero to within 2% (bias_startup) | at most 2 us | 0.1514 us | tt, slow_cold, fast_hot | bias_startup |
+| Active power, vdda plus vrefh, over one period of the sine (power) | at most 60 uW | 22.43 uW | tt | sine_full |
+| Active power, stretch (power_low) | at most 30 uW | 22.43 uW | tt | sine_full |
+| Power-down current of vdda, vrefh and vrefl (1.26 V, 100 C) (powerdown) | at most 0.5 uA | 0.07687 uA | fast_hot | powerdown |
+| Missed events, one whole period, every corner (period_missed_corners) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_full |
+| Extra events, one whole period, every corner (period_extra_corners) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_full |
+| Missed events under supply ripple (ripple_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot | ripple |
+| Illegal loads and false events at wake (wake_wrong) | at most 0 events | 0 events | tt, slow_cold, fast_hot | wake |
+| Extra events, 1 MHz ripple delayed 1/4, 1/2, 3/4 of a clock period (ripple_phase_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot, three delays each | ripple |
+| Missed events, the same three delays (ripple_phase_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot, three delays each | ripple |
+| Power-down current with vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.07673 uA | fast_hot vddd=1.08 | powerdown |
+| Tree settling to 0.5 mV, select 15 to 16 (tree_settle) | at most 150 ns | 83.84 ns | tt, slow_cold, fast_hot | tree |
+| Tree settling to 0.5 mV, select 16 to 15 (tree_settle_down) | at most 150 ns | 93.61 ns | tt, slow_cold, fast_hot | tree |
+| Upper comparator delay at 12.57 mV/us (window_delay_up) | at most 200 ns | 140.2 ns | tt, slow_cold, fast_hot | window |
+| Lower comparator delay at 12.57 mV/us (window_delay_dn) | at most 200 ns | 111.9 ns | tt, slow_cold, fast_hot | window |
+| Lower comparator delay through 0.1 V (window_delay_bottom) | at most 200 ns | 93.69 ns | tt, slow_cold, fast_hot | window |
+| Upper comparator delay through 0.5 V (window_delay_top) | at most 200 ns | 142.8 ns | tt, slow_cold, fast_hot | window |
+| Comparator recovery after a one-LSB window step (window_recovery) | at most 160 ns | 107.7 ns | tt, slow_cold, fast_hot | window |
 
-The CPU time of one ramp run (276 us simulated, tt, no mismatch) was RAMPCPU s with seven other simulations sharing the machine (`signoff sim signoff/onelac.toml ramp --corner tt --samples 0`). The whole CI run (`.ci/run` in a fresh clone with an empty HOME) took CIWALL minutes of wall time on 8 cores.
+The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet.
+
+One ramp run (276 us simulated, tt, no mismatch, `signoff sim signoff/onelac.toml ramp --corner tt --samples 0` alone on the machine) took 481 s of CPU time. The whole CI run of commit 7cad5d5 took 1367 s of wall time and 173 minutes of CPU time on 8 cores, of which the 16 ramp samples took 477 to 527 s each.
+
+The plot below is from `make demo` (sine_full at tt, schematic). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
+
+![Full-scale 10 kHz sine at tt: source and reported level](doc/sine_full.png)
 
 ## Using it
 
