@@ -41,7 +41,6 @@ meas tran tup when band_up=0 cross=last from=1u to=3u
 meas tran tdn when band_dn=0 cross=last from=3u to=5u
 let settle_up_ns = (tup - 1e-6) * 1e9
 let settle_dn_ns = (tdn - 3e-6) * 1e9
-let tap31_error_mv = (v16 - 0.3125) * 1e3
 print settle_up_ns settle_dn_ns
 meas tran vt0 avg v(tap0) from=4.8u to=5u
 meas tran vt31 avg v(tap31) from=4.8u to=5u

@@ -10,7 +10,7 @@
 * power-down request shifted from vddd to vdda
 xshift pd pda vddd vdda vssa onelac_pdshift
 
-* string; its top tap is vrefh itself
+* string, whose top tap is vrefh itself
 xstring vrefh vrefl pda tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vdda vssa onelac_string
 
 * upper tree on tap1..tap32, lower tree on tap0..tap31
