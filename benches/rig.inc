@@ -41,6 +41,10 @@ aoutana
 + ev_time7 ev_time6 ev_time5 ev_time4 ev_time3 ev_time2 ev_time1 ev_time0 ev_up ev_valid sel_lo4
 + sel_lo3 sel_lo2 sel_lo1 sel_lo0 sel_hi4 sel_hi3 sel_hi2 sel_hi1 sel_hi0 pd_ana ] to_analog
 
+* The co-simulated outputs leave ev_level out. It equals sel_hi while ev_valid is
+* asserted, so a second copy of the sel_hi bits is bridged under that name.
+aevlevel [d_shi4 d_shi3 d_shi2 d_shi1 d_shi0] [ev_level4 ev_level3 ev_level2 ev_level1 ev_level0] to_analog
+
 * logic outputs into the core through kit buffers on vddd
 xbpd pd_core pd_ana vddd 0 sg13g2_buf_1
 xbsh0 shi0 sel_hi0 vddd 0 sg13g2_buf_1
@@ -56,3 +60,8 @@ xbsl4 slo4 sel_lo4 vddd 0 sg13g2_buf_1
 
 * the macro
 xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn vdda vddd 0 onelac_analog
+
+* vectors that the event extractor reads
+.save v(src) v(vin) v(up) v(dn) v(ev_valid) v(ev_up) v(ev_wrap) v(armed) v(ev_time0) v(ev_time1) v(ev_time2) v(ev_time3)
++ v(ev_time4) v(ev_time5) v(ev_time6) v(ev_time7) v(ev_time8) v(ev_time9) v(ev_time10) v(ev_time11) v(ev_time12) v(ev_time13) v(ev_time14) v(ev_time15)
++ v(sel_hi0) v(sel_hi1) v(sel_hi2) v(sel_hi3) v(sel_hi4) v(ev_level0) v(ev_level1) v(ev_level2) v(ev_level3) v(ev_level4)

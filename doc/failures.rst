@@ -19,7 +19,7 @@ A single 36-bit output vector of the control logic read back wrong in ngspice: w
 
 Cause: ngspice's Verilator shim addresses the bits of a port with a shift of a 32-bit integer, so bits above 31 alias onto the low bits.
 
-Fix: the co-simulation wrapper drives 31 output bits and leaves ev_level out. The testbenches read the level of an event from sel_hi while ev_valid is asserted, because both are loaded with the new k on the same clock edge and sel_hi cannot change for the next 3 cycles.
+Fix: the co-simulation wrapper drives 31 output bits and leaves ev_level out. The testbench rig bridges a second copy of the sel_hi bits out under the name ev_level, because both are loaded with the new k on the same clock edge and sel_hi cannot change for the next 3 cycles.
 
 Second stage with a plain current-source load
 ---------------------------------------------

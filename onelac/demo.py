@@ -4,8 +4,8 @@ import argparse
 import csv
 from pathlib import Path
 
-from . import raw
-from .events import EVENT_NODES, align, decode_events, ideal_crossings, threshold
+from .events import EVENT_NODES, threshold
+from .post import compare, load
 
 
 def main(argv=None):
@@ -19,10 +19,8 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
 
     # Decode and align
-    print(f"reading {args.raw}")
-    t, vectors = raw.read(args.raw, ["src", "vin"] + EVENT_NODES)
-    events, wraps = decode_events(t, vectors)
-    result = align(ideal_crossings(t, vectors["src"], args.start, args.level), events)
+    t, vectors, events = load(args.raw, ["src"] + EVENT_NODES)
+    result = compare(t, vectors, events, args.start, args.level)
     matched = {id(event): crossing for crossing, event in result.pairs}
     print(f"{len(events)} events, {len(result.missed)} missed, {len(result.extra)} extra")
 
