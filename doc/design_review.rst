@@ -63,7 +63,7 @@ First round
    * - 10
      - The 16-sample ramp dominates the transistor time of CI.
      - moderate
-     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README. One run took 481 s, over the 6 minutes at which the plan would drive the tree selects from testbench steps. The control logic was kept in the loop, because the whole CI run took 23 minutes on 8 cores, inside the 30 minutes aimed at.
+     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README. One run took 481 s, over the 6 minutes at which the plan would drive the tree selects from testbench steps. The control logic was kept in the loop, because the whole CI run took 22 minutes on 8 cores, inside the 30 minutes aimed at.
      - the README's results; the planted faults (not built yet)
 
 Second round

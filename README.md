@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit cc42e9a on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Each result is the worst over the corners listed, and the last column names the testbench that made it.
+Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit 873cb68 on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Each result is the worst over the corners listed, and the last column names the testbench that made it.
 
 | Figure (row) | Limit | Result | Corners | Testbench |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ Every figure below is from the schematic: the xschem netlists of the leaf cells,
 
 The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet.
 
-One ramp run (276 us simulated, tt, no mismatch, `signoff sim signoff/onelac.toml ramp --corner tt --samples 0` alone on the machine) took 481 s of CPU time. The whole CI run of commit cc42e9a took 1403 s of wall time and 179 minutes of CPU time on 8 cores, and each of its 16 ramp samples took 470 to 583 s.
+One ramp run (276 us simulated, tt, no mismatch, `signoff sim signoff/onelac.toml ramp --corner tt --samples 0` alone on the machine) took 481 s of CPU time. The whole CI run of commit 873cb68 took 1299 s of wall time and 165 minutes of CPU time on 8 cores, and each of its 16 ramp samples took 417 to 535 s.
 
 The plot below is from `make demo` (sine_full at tt, schematic). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
 
