@@ -4,41 +4,49 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -200 0 0 {name=p1 lab=pdl}
-C {opin.sym} -600 -160 0 0 {name=p2 lab=pd}
-C {iopin.sym} -600 -120 0 0 {name=p3 lab=vddd}
-C {iopin.sym} -600 -80 0 0 {name=p4 lab=vdda}
-C {iopin.sym} -600 -40 0 0 {name=p5 lab=vssa}
-T {input inverter on vddd: minimum devices} 0 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l6 sig_type=std_logic lab=vddd}
-C {lab_pin.sym} -20 -400 0 0 {name=l7 sig_type=std_logic lab=pdl}
-C {lab_pin.sym} 20 -370 0 1 {name=l8 sig_type=std_logic lab=pdlb}
-C {lab_pin.sym} 20 -400 0 1 {name=l9 sig_type=std_logic lab=vddd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l10 sig_type=std_logic lab=pdlb}
-C {lab_pin.sym} -20 -300 0 0 {name=l11 sig_type=std_logic lab=pdl}
-C {lab_pin.sym} 20 -270 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 20 -300 0 1 {name=l13 sig_type=std_logic lab=vssa}
-T {cross-coupled PMOS w 0.3u: weak, so the NMOS side wins with vddd 0.18 V below vdda} 300 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -430 0 1 {name=l14 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 280 -400 0 0 {name=l15 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 320 -370 0 1 {name=l16 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 320 -400 0 1 {name=l17 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l18 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 580 -400 0 0 {name=l19 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 620 -370 0 1 {name=l20 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 620 -400 0 1 {name=l21 sig_type=std_logic lab=vdda}
-T {NMOS w 1u l 0.13u: short devices, the least leakage when held off} 300 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -180 0 1 {name=l22 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 280 -150 0 0 {name=l23 sig_type=std_logic lab=pdl}
-C {lab_pin.sym} 320 -120 0 1 {name=l24 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 -150 0 1 {name=l25 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l26 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 580 -150 0 0 {name=l27 sig_type=std_logic lab=pdlb}
-C {lab_pin.sym} 620 -120 0 1 {name=l28 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 620 -150 0 1 {name=l29 sig_type=std_logic lab=vssa}
+T {input inverter on vddd:
+minimum devices} 110 -290 0 0 0.2 0.2 {}
+T {cross-coupled PMOS w 0.3u: weak,
+so the NMOS side wins with
+vddd 0.18 V below vdda} 720 -470 0 0 0.2 0.2 {}
+T {NMOS w 1u l 0.13u: short devices,
+the least leakage when held off} 720 -210 0 0 0.2 0.2 {}
+N -300 -500 620 -500 {lab=vdda}
+N -300 -460 20 -460 {lab=vddd}
+N 20 -460 20 -380 {lab=vddd}
+N -300 -100 620 -100 {lab=vssa}
+N 380 -500 380 -420 {lab=vdda}
+N 620 -500 620 -420 {lab=vdda}
+N 20 -260 20 -100 {lab=vssa}
+N 380 -160 380 -100 {lab=vssa}
+N 620 -160 620 -100 {lab=vssa}
+N -300 -160 340 -160 {lab=pdl}
+N -20 -380 -60 -380 {lab=pdl}
+N -60 -380 -60 -160 {lab=pdl}
+N -20 -260 -60 -260 {lab=pdl}
+N 20 -350 20 -290 {lab=pdlb}
+N 20 -320 500 -320 {lab=pdlb}
+N 500 -320 500 -160 {lab=pdlb}
+N 500 -160 580 -160 {lab=pdlb}
+N 380 -390 380 -190 {lab=pdb}
+N 620 -390 620 -190 {lab=pd}
+N 420 -420 460 -420 {lab=pd}
+N 460 -420 460 -340 {lab=pd}
+N 460 -340 620 -340 {lab=pd}
+N 580 -420 540 -420 {lab=pdb}
+N 540 -420 540 -360 {lab=pdb}
+N 540 -360 380 -360 {lab=pdb}
+N 620 -280 1000 -280 {lab=pd}
+C {ipin.sym} -300 -160 0 0 {name=p1 lab=pdl}
+C {opin.sym} 1000 -280 0 0 {name=p2 lab=pd}
+C {iopin.sym} -300 -460 0 1 {name=p3 lab=vddd}
+C {iopin.sym} -300 -500 0 1 {name=p4 lab=vdda}
+C {iopin.sym} -300 -100 0 1 {name=p5 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -260 0 0 {name=MNI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 1 {name=MPA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MPB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -160 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_wire.sym} 120 -320 0 0 {name=l1 sig_type=std_logic lab=pdlb}
+C {lab_wire.sym} 380 -250 0 0 {name=l2 sig_type=std_logic lab=pdb}
