@@ -1,14 +1,19 @@
 Window comparators: delay, recovery, offset and supply current
 .param vdd=1.2 vddd=1.2
 .include $ROOT/build/netlist/onelac_window.spice
+.include $ROOT/build/netlist/onelac_bias.spice
 .include sg13g2_stdcell.spice
 
-* supplies, bias and power-down
+* supplies and power-down
 vsupa vdda 0 {vdd}
 vsupd vddd 0 {vddd}
-iref vdda ibias pwl(0 0 10u 0 10.2u 1u 33u 1u 33.2u 0)
 vpower pdsrc 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 33u 0 33.001u {vdd})
 rpower pdsrc pd 1k
+
+* bias generator on the same power-down, sensed by a 0 V source
+xbias pd ibias_out vdda 0 onelac_bias
+vsense ibias_out ibias 0
+xcibias ibias 0 cparasitic C=10f
 
 * input through its source impedance
 vinput vinsrc 0 pwl(
@@ -39,15 +44,17 @@ xbufdn dnb dn vddd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vin) v(up) v(dn) v(vdda) i(vsupa)
+save v(vin) v(up) v(dn) v(vdda) i(vsupa) i(vsense)
 tran 1n 42u
 let half = 0.5*v(vdda)[0]
 
-* take the supply currents
+* take the supply currents, bias generator included, and the bias current
 meas tran iact avg i(vsupa) from=13u to=14u
 meas tran ipd avg i(vsupa) from=40u to=42u
+meas tran ibiasact avg i(vsense) from=13u to=14u
 let idd_ua = -iact*1e6
 let idd_pd_ua = -ipd*1e6
+let ibias_ua = ibiasact*1e6
 
 * check the outputs in power-down
 meas tran upoff max v(up) from=34u to=42u
@@ -105,6 +112,7 @@ echo "offset_mv = $&offset_mv"
 echo "offset_dn_mv = $&offset_dn_mv"
 echo "idd_ua = $&idd_ua"
 echo "idd_pd_ua = $&idd_pd_ua"
+echo "ibias_ua = $&ibias_ua"
 echo "pd_output_mv = $&pd_output_mv"
 .endc
 .end
