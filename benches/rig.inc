@@ -2,7 +2,7 @@
 * The bench around the macro: references, clock, reset, control logic and kit buffers.
 * A bench that includes it gives vdda (source vvdda), the input node vin and the stimulus.
 .include "$ROOT/spice/onelac_analog.spice"
-.param t_release=0.5u pd_after=0
+.param t_release=0.5u pd_after=0 t_assert=1
 
 * references through 200 Ohm each, logic supply
 vrh rh 0 0.5
@@ -16,9 +16,10 @@ vclk clk_src 0 pulse(0 {vddd} 62.5n 1n 1n 61.5n 125n)
 rclk clk_src clk_pad 50
 xbclk clk clk_pad vddd 0 sg13g2_buf_1
 
-* reset, then power-down released at t_release
+* reset, then power-down released at t_release and asserted again at t_assert
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
-vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after})
+vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after} {t_assert} {pd_after}
++ {t_assert + 1n} {vddd})
 
 * comparator outputs into kit buffers, which stand for the synchroniser inputs
 xbup up_s up vddd 0 sg13g2_buf_1
