@@ -11,7 +11,7 @@ COSIM := build/cosim/onelac_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim demo test pytest signoff clean
+.PHONY: all netlists cosim layout layout-png demo test pytest signoff clean
 
 all: netlists cosim
 
@@ -24,6 +24,22 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 cosim: $(COSIM)
+
+layout: build/layout/onelac_window.gds
+
+# Draw the window core; Magic writes the generated device cells beside it
+build/layout/onelac_window.gds: layout/onelac_window.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	    -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    ../../layout/onelac_window.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "Magic wrote no GDS" >&2; exit 1; }
+
+layout-png: doc/window_layout.png
+
+# Draw the picture of the window core for the documents
+doc/window_layout.png: build/layout/onelac_window.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # Build the control logic for d_cosim; vlnggen exits 0 on a failed build, so the
 # library is checked by name. Host compiler flags are cleared to keep -march out.
