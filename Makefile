@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 
 .PHONY: all netlists cosim layout layout-png demo test pytest signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 

@@ -107,21 +107,21 @@ set ring_v_low 37.7
 set ring_v_high 41.45
 
 # One comparator, drawn on one side
-proc comparator {s a drive} {
+proc comparator {s drive} {
     global yl yc1 yc2 yb1 yb2 ya yv ring_c ring_b_low ring_b_high ring_a_low
     set ::side $s
 
     # Input pair: two rows of ten 4/2 fingers, dummies at the ends,
-    # A A B B B B A A over B B A A A A B B
+    # A A B B B B A A over B B A A A A B B (A is MAUP or MADN)
     foreach row {1 2} y [list $yb1 $yb2] {
-        device ${a}_$row pmos 4 2 10 19 $y
+        device ${drive}_pair$row pmos 4 2 10 19 $y
         gatebar 19 $y 4 2 10 1 2
         gatebar 19 $y 4 2 10 7 8
         gatebar 19 $y 4 2 10 3 6 -1
         r metal1 6.95 [expr {$y + 1.8}] 7.6 [expr {$y + 2.325}]
         r metal1 30.4 [expr {$y + 1.8}] 31.05 [expr {$y + 2.325}]
 
-        # Straps: tail above, drains of the outer and inner fingers below
+        # Straps: tail on top, then the drains of A and of B
         m2 6.17 31.83 [expr {$y + 1.2}]
         foreach i {0 1 3 5 7 9 10} {via1 [stripe 19 4 2 10 $i] [expr {$y + 1.2}]}
         via1 6.17 [expr {$y + 1.2}]
@@ -196,6 +196,8 @@ proc comparator {s a drive} {
     device ${drive}_replica nmos 2 1 1 32.4 $yc2 0
     r metal1 29.23 [expr {$yc1 + 1.115}] 32.84 [expr {$yc1 + 1.325}]
     r metal1 29.23 [expr {$yc2 + 1.115}] 32.84 [expr {$yc2 + 1.325}]
+
+    # Sources to the ring, drains to the second-stage and replica lines
     via1 31.71 [expr {$yc1 - 0.45}]
     via1 31.71 [expr {$yc2 - 0.45}]
     r metal2 31.56 [expr {$yc2 - 0.45}] 31.86 [expr {$yc1 - 0.45}]
@@ -219,6 +221,8 @@ proc comparator {s a drive} {
     m2 35.9 37.04 0.85
     stack 34.9 0.85
     via2 35.9 0.85
+
+    # Gates: power-down to its bus, the inverter's to the second stage
     foreach u {34.615 36.755} {
         r metal1 [expr {$u - 0.13}] [expr {$yl + 0.3}] [expr {$u + 0.13}] 2.5
         via1 $u 2.5
@@ -235,8 +239,12 @@ proc comparator {s a drive} {
     gatebar 19.11 $ya 2 2 5 0 4
     gatebar 30.72 $ya 2 2 4 0 3
     r metal1 [finger 19.11 2 2 5 4] [expr {$ya + 1.115}] [finger 30.72 2 2 4 0] [expr {$ya + 1.325}]
+
+    # Sources down to the rail ring, diode drains up to their gates
     foreach u {2.74 7.5 12.26 13.16 17.92 22.68 25.96 30.72 35.48} {m1 $u $ring_a_low [expr {$ya - 0.8}]}
     foreach u {15.54 20.3 25.06} {m1 $u [expr {$ya + 0.8}] [expr {$ya + 1.2}]}
+
+    # Tail to both pair rows, replica and second stage down to the NMOS
     foreach u {5.12 9.88} {via1 $u [expr {$ya - 0.45}]}
     m2 5.12 9.88 [expr {$ya - 0.45}]
     via2 9.0 [expr {$ya - 0.45}]
@@ -253,6 +261,8 @@ proc comparator {s a drive} {
 
     # Output inverter pull-up
     device ${drive}_up pmos 0.3 0.13 1 35.645 $yv 0
+
+    # Source to the logic supply, drain and gate to their lines
     r metal1 35.26 [expr {$yv - 1.05}] 35.52 $yv
     via1 35.39 [expr {$yv - 0.9}]
     r metal1 35.77 [expr {$yv - 0.6}] 36.03 $yv
@@ -264,18 +274,22 @@ proc comparator {s a drive} {
     pin $drive metal2 36.47 0.85 [expr {$drive == "up" ? 6 : 7}]
 }
 
-comparator -1 MAUP up
-comparator 1 MADN dn
+comparator -1 up
+comparator 1 dn
 set side 1
 
 # Rail well: bias diode, park switch, tails, diodes and loads, with its ring
 device MPD pmos 2 2 1 -1.0 $ya 0
 device MPU pmos 0.15 0.13 1 1.2 $ya 0
+
+# Join the tail gates to the bias diode, park its drain and take the sources down
 r metal1 -12.01 [expr {$ya + 1.115}] 12.01 [expr {$ya + 1.325}]
 r metal1 0.04 [expr {$ya + 0.8}] 0.34 [expr {$ya + 1.2}]
 r metal1 0.04 [expr {$ya - 0.08}] 1.045 [expr {$ya + 0.08}]
 m1 -2.19 $ring_a_low [expr {$ya - 0.8}]
 r metal1 1.355 $ring_a_low 1.615 $ya
+
+# Run pdb and pb to the centre lines
 r metal1 1.07 [expr {$ya + 0.29}] 1.33 [expr {$ya + 0.5}]
 stack 1.2 [expr {$ya + 0.5}]
 via1 0.19 [expr {$ya - 0.45}]
@@ -287,10 +301,16 @@ r nwell -36.93 [expr {$ring_a_low - 0.48}] 36.93 [expr {$ring_a_high + 0.48}]
 # Supply well: header, logic supply switch and power-down inverter pull-up
 device MHDR pmos 2 0.13 4 -1.6 $yv 0
 device MLH pmos 0.15 0.13 2 0.63 $yv 0
+
+# Join the power-down gates
 gatebar -1.6 $yv 2 0.13 4 0 3
 gatebar 0.63 $yv 0.15 0.13 2 0 1
 r metal1 -0.8 [expr {$yv + 1.115}] 0.45 [expr {$yv + 1.325}]
 r metal1 0.25 [expr {$yv + 0.29}] 0.45 [expr {$yv + 1.325}]
+stack -0.1 [expr {$yv + 1.22}]
+m3 -0.1 2.5 [expr {$yv + 1.22}]
+
+# Take the sources to the supply ring and the header drains to the rail ring
 foreach x {-2.62 -1.6 -0.58} {m1 $x $ring_v_low [expr {$yv - 0.8}]}
 r metal1 -0.07 $ring_v_low 0.19 $yv
 foreach x {-2.11 -1.09} {via1 $x [expr {$yv - 0.3}]}
@@ -298,14 +318,14 @@ m2 -2.11 -1.09 [expr {$yv - 0.3}]
 via2 -1.6 [expr {$yv - 0.3}]
 m3 -1.6 $ring_a_high [expr {$yv - 0.3}]
 stack -1.6 $ring_a_high
+
+# Logic supply bus and pdb
 r metal1 0.5 [expr {$yv - 1.05}] 0.76 $yv
 via1 0.63 [expr {$yv - 0.9}]
 m2 -35.39 35.39 [expr {$yv - 0.9}]
 r metal1 1.07 [expr {$yv - 0.45}] 1.33 $yv
 stack 1.2 [expr {$yv - 0.3}]
 m3 1.2 0.85 [expr {$yv - 0.3}]
-stack -0.1 [expr {$yv + 1.22}]
-m3 -0.1 2.5 [expr {$yv + 1.22}]
 ring nsd nsc -36.85 $ring_v_low 36.85 $ring_v_high
 r nwell -37.33 [expr {$ring_v_low - 0.48}] 37.33 [expr {$ring_v_high + 0.48}]
 
@@ -313,26 +333,36 @@ r nwell -37.33 [expr {$ring_v_low - 0.48}] 37.33 [expr {$ring_v_high + 0.48}]
 device MBD nmos 2 4 2 0 $yc2 0
 device MBO nmos 0.15 0.13 2 1.77 $yl 0
 device MBS nmos 0.5 0.13 1 -3.255 $yl 0
+
+# Tie the sources to the ring, the bias diode to its gates and ibias to its switch
 gatebar 0 $yc2 2 4 2 0 1
-gatebar 1.77 $yl 0.15 0.13 2 0 1
 r metal1 4.0 [expr {$yc2 + 0.8}] 4.53 [expr {$yc2 + 1.325}]
 m1 0 0 [expr {$yc2 - 0.8}]
 m1 1.77 0 $yl
-r metal1 -4.53 [expr {$yl - 0.18}] -4.23 [expr {$yc2 - 0.8}]
-r metal1 -4.53 [expr {$yl - 0.18}] -3.38 [expr {$yl + 0.18}]
 r metal1 4.23 [expr {$yl - 0.08}] 4.53 [expr {$yc2 - 0.8}]
 r metal1 2.21 [expr {$yl - 0.08}] 4.53 [expr {$yl + 0.08}]
+
+# Join the mirror output to the start switch
+r metal1 -4.53 [expr {$yl - 0.18}] -4.23 [expr {$yc2 - 0.8}]
+r metal1 -4.53 [expr {$yl - 0.18}] -3.38 [expr {$yl + 0.18}]
+
+# Switch gates: pd to its bus, pdb to its line
+gatebar 1.77 $yl 0.15 0.13 2 0 1
 r metal1 1.62 [expr {$yl + 0.3}] 1.92 2.5
 via1 1.77 2.5
+r metal1 -3.385 [expr {$yl + 0.4}] -3.125 3.1
+via1 -3.255 3.1
+m2 -3.255 1.2 3.1
+via2 1.2 3.1
+
+# Switch drains to the pdb and pb lines
 foreach x {1.2 -3.0} {
     r metal1 [expr {$x - 0.13}] 0.7 [expr {$x + 0.13}] $yl
     stack $x 0.85
 }
 m3 -3.0 0.85 [expr {$ya - 0.45}]
-r metal1 -3.385 [expr {$yl + 0.4}] -3.125 3.1
-via1 -3.255 3.1
-m2 -3.255 1.2 3.1
-via2 1.2 3.1
+
+# Power-down bus
 via2 -0.1 2.5
 m2 -36.755 36.755 2.5
 

@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit 873cb68 on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Each result is the worst over the corners listed, and the last column names the testbench that made it.
+Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit 873cb68 on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Since that run, signoff/onelac.toml simulates the window core from its extracted layout (see Layout below), so a new run will give somewhat different figures. Each result is the worst over the corners listed, and the last column names the testbench that made it.
 
 | Figure (row) | Limit | Result | Corners | Testbench |
 |---|---|---|---|---|
@@ -60,6 +60,28 @@ The plot below is from `make demo` (sine_full at tt, schematic). The reported le
 
 ![Full-scale 10 kHz sine at tt: source and reported level](doc/sine_full.png)
 
+## Layout
+
+The window core (onelac_window, both comparators with their bias mirror) is drawn by layout/onelac_window.tcl, one Magic script on the PDK's device generator, and `make layout` writes build/layout/onelac_window.gds. Each input pair is two rows of ten 4/2 um fingers, A A B B B B A A over B B A A A A B B, with a dummy at each end of a row whose gate is tied to the tail. The mirror loads are two rows of 5/10 um fingers, L K over K L. The upper comparator is the mirror image of the lower one about the bias column. The NMOS sit inside a substrate ring, and each PMOS well (supply, rail, and the two tails) has its own n-well ring.
+
+![Window core layout](doc/window_layout.png)
+
+signoff/window.toml signs the core off alone: DRC in the PDK's KLayout deck, LVS against the schematic netlist, capacitance extraction, and the upper comparator's mid-scale delay on the extracted netlist at the three corners. Its planted fault leaves out the via at the foot of each mirror line, which LVS must catch. signoff/onelac.toml simulates the extracted core in the whole circuit. The table below is from `signoff run signoff/window.toml` and `signoff sim` on this layout, outside CI.
+
+| Figure | Result |
+|---|---|
+| DRC errors (KLayout deck) | 0 |
+| LVS | 36 devices and 9 ports match |
+| Area | 3220 um2 (76.4 x 42.1 um) |
+| Wiring capacitance | 239 fF |
+| Upper comparator delay, extracted (schematic) | 150.0 ns (134.4 ns) at tt, 157.9 ns at slow_cold, 141.5 ns at fast_hot |
+| Lower comparator delay at tt, extracted (schematic) | 109.4 ns (99.6 ns) |
+| Comparator recovery at tt, extracted (schematic) | 115.2 ns (103.8 ns) |
+| Window core supply current at tt, extracted (schematic) | 15.43 uA (14.37 uA) |
+| sine_half at tt, extracted core | 0 missed, 0 extra, 31 events |
+
+The extracted core draws 1.07 uA more than the schematic because the layout splits each 10/10 um mirror load into two 5 um wide fingers. The narrower fingers need 16 mV more gate voltage, which the replica NMOS of the second stage copies. The schematic with the loads entered as two fingers (ng=2) gives the same current and mirror voltage as the extracted netlist.
+
 ## Using it
 
 The project needs ngspice 45, xschem, Verilator with ngspice's vlnggen, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
@@ -77,6 +99,8 @@ make test
 ```
 
 One testbench at one corner, while you design, is run with `signoff sim signoff/onelac.toml BENCH --corner tt`.
+
+To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`.
 
 ## Design
 
