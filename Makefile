@@ -11,9 +11,11 @@ COSIM := build/cosim/onelac_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists cosim layout layout-png demo test pytest signoff clean
+STIMULUS := build/benches/ramp_stimulus.inc
 
-all: netlists cosim layout
+.PHONY: all netlists cosim stimulus layout layout-png demo test pytest signoff mismatch crossings clean
+
+all: netlists cosim stimulus layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,12 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 cosim: $(COSIM)
+
+stimulus: $(STIMULUS)
+
+# Write the ramp's source and the select steps, for running benches/ramp.sp by hand
+$(STIMULUS): onelac/stimulus.py onelac/events.py
+	$(PYTHON) -m onelac.stimulus $@
 
 layout: build/layout/onelac_window.gds
 
@@ -54,6 +62,21 @@ demo: all
 	signoff sim signoff/onelac.toml sine_full --corner tt
 	$(PYTHON) -m onelac.demo build/signoff/onelac.sim.sine_full/spec/sine_full/tt/sine_full.raw \
 	    --start 10.5e-6 --level 15 --out build/demo
+
+# Threshold mismatch sweep, outside CI: 64 samples at tt, 16 at each extreme
+mismatch: all
+	signoff sim signoff/onelac.toml ramp --corner tt --samples 64 --out build/mismatch/tt
+	signoff sim signoff/onelac.toml ramp --corner slow_cold --samples 16 --out build/mismatch/slow_cold
+	signoff sim signoff/onelac.toml ramp --corner fast_hot --samples 16 --out build/mismatch/fast_hot
+	$(PYTHON) -m onelac.sweep mismatch build/mismatch/tt build/mismatch/slow_cold build/mismatch/fast_hot \
+	    --out results/mismatch.md --levels results/mismatch_thresholds.csv
+
+# Each block's shortest testbench and sine_half at the crossings of the corner ranges, outside CI
+CROSSINGS := slow_cold_fast_rc,fast_hot_low_supply,fast_hot_slow_rc
+crossings: all
+	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

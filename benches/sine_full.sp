@@ -5,16 +5,17 @@ full-scale 10 kHz sine, one whole period
 * analog supply
 vvdda vdda 0 {vdd}
 
-* input parked mid-step at T(15.5); the sine starts 10 us after the release
-.param t_start={t_release + 10u}
-vsrc src 0 sin(0.29375 0.2 10k {t_start})
+* input parked mid-step at T(15.5); one whole period from 10 us after the release,
+* then held mid-step for 1 us, so that the last crossing's event falls in the run
+.param t_start={t_release + 10u} t_stop={t_start + 100u}
+bsrc src 0 v = 0.29375 + 0.2 * sin(2 * pi * 10k * min(max(time - {t_start}, 0), {t_stop - t_start}))
 rin src vin 1k
 
 .control
 set num_threads=1
 set filetype=binary
 save vvdda#branch vrh#branch v(vdda)
-tran 1n 110.5u 0 10n uic
+tran 1n 111.5u 0 10n uic
 
 * power over the period: analog supply plus reference
 meas tran ivdda avg i(vvdda) from=10.5u to=110.5u

@@ -45,7 +45,7 @@ xbufdn dnb dn vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(vin) v(up) v(dn) v(vdda) i(vsupa) i(vsense)
-tran 1n 42u
+tran 1n 42u 0 5n
 let half = 0.5*v(vdda)[0]
 
 * take the supply currents, bias generator included, and the bias current

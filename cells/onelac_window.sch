@@ -25,9 +25,9 @@ T {tail, 4 units of MPD, 4 uA} 220 -1020 0 0 0.2 0.2 {}
 T {weak inversion,
 64 um2 for 0.39 mV} 130 -915 0 0 0.2 0.2 {}
 T {matched to the other input} 550 -824 0 0 0.2 0.2 {}
-T {load, 100 um2,
+T {load, 100 um2 in two fingers,
 Vgs low for headroom} 100 -650 0 0 0.2 0.2 {}
-T {matched load} 550 -655 0 0 0.2 0.2 {}
+T {matched load, interleaved} 550 -655 0 0 0.2 0.2 {}
 T {replica of MS
 at the balance point} 750 -655 0 0 0.2 0.2 {}
 T {small gate on stage1} 950 -655 0 0 0.2 0.2 {}
@@ -45,9 +45,9 @@ T {tail, 4 units of MPD, 4 uA} 220 -460 0 0 0.2 0.2 {}
 T {weak inversion,
 64 um2 for 0.39 mV} 130 -355 0 0 0.2 0.2 {}
 T {matched to the other input} 550 -264 0 0 0.2 0.2 {}
-T {load, 100 um2,
+T {load, 100 um2 in two fingers,
 Vgs low for headroom} 100 -90 0 0 0.2 0.2 {}
-T {matched load} 550 -95 0 0 0.2 0.2 {}
+T {matched load, interleaved} 550 -95 0 0 0.2 0.2 {}
 T {replica of MS
 at the balance point} 750 -95 0 0 0.2 0.2 {}
 T {small gate on stage1} 950 -95 0 0 0.2 0.2 {}
@@ -226,8 +226,8 @@ C {lab_pin.sym} -640 -920 0 0 {name=l12 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -980 0 0 {name=MTUP l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -860 0 0 {name=MAUP l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -860 0 0 {name=MBUP l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -700 0 1 {name=MLUP l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -700 0 0 {name=MKUP l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -700 0 1 {name=MLUP l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -700 0 0 {name=MKUP l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -700 0 0 {name=MSUP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -700 0 0 {name=MRUP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -980 0 1 {name=MQUP l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -249,8 +249,8 @@ C {lab_pin.sym} 300 -600 0 0 {name=l22 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MTDN l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=MADN l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=MBDN l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -140 0 1 {name=MLDN l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -140 0 0 {name=MKDN l=10u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -140 0 1 {name=MLDN l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -140 0 0 {name=MKDN l=10u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 -140 0 0 {name=MSDN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -140 0 0 {name=MRDN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 -420 0 1 {name=MQDN l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}

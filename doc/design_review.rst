@@ -81,8 +81,8 @@ Second round
    * - 1
      - The lower half of the range is required only at tt, while the PMOS pair's headroom near 0.094 V at fast_hot is about 0.15 V against 0.13 V needed.
      - serious
-     - The whole period runs at every corner, and the comparator delay is held at 0.1 V. The load devices are 10u/10u, so their Vgs stays near 0.21 V at fast_hot. An operating-point run of the onelac_window schematic at fast_hot, outside CI, gave the pair 0.147 V of Vsd at vin = 0.09 V.
-     - the project rows period_missed_corners, period_extra_corners and window_delay_bottom
+     - The half period about the lower peak runs at both extreme corners, beside the whole period at tt, and the comparator delay is held at 0.1 V. The load devices are 10u/10u, so their Vgs stays near 0.21 V at fast_hot. An operating-point run of the onelac_window schematic at fast_hot, outside CI, gave the pair 0.147 V of Vsd at vin = 0.09 V.
+     - the project rows sine_low_missed, sine_low_extra and window_delay_bottom
    * - 2
      - The ripple and wake rows pass when events are missing or a false event comes first.
      - serious
@@ -91,8 +91,8 @@ Second round
    * - 3
      - The 1 MHz ripple is locked to the clock, so its disturbance is sampled at four phases only.
      - moderate
-     - The ripple testbench is repeated with the 1 MHz part delayed by a quarter, a half and three quarters of a clock period.
-     - the project rows ripple_phase_extra and ripple_phase_missed
+     - The ripple testbench is repeated with the slow square wave's period 6.25 ns longer than 1 us, so that its edges walk across the whole clock period in 6.25 ns steps during the run.
+     - the project rows ripple_sweep_extra and ripple_sweep_missed
    * - 4
      - pd_ana from vddd leaves the vdda headers at Vsg = 0.18 V with vddd at 1.08 V and vdda at 1.26 V.
      - serious
@@ -103,3 +103,46 @@ Second round
      - serious
      - pd passes a two-flop synchroniser, and the state register is binary with a default branch to OFF. The two cycles are in the wake time (6.0 us to armed).
      - the wake testbench; the logic testbench (not built yet)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - One ramp sample took 8 to 25 CPU-minutes with the clock and the logic running, and the whole CI run took 525 CPU-minutes on another machine.
+     - serious
+     - The threshold ramp drives the tree selects from the testbench, with no clock or logic, each comparator judged at its own threshold. The co-simulated testbenches keep ngspice's default truncation-error tolerance, which XSPICE otherwise cuts to 1, and the clock's 1 ns edges are smooth, so they set no breakpoints. The CPU time of each testbench is recorded in the README.
+     - the ramp testbench (threshold row, 16 samples); the CI run recorded in the README
+   * - 12
+     - After a select edge the synchroniser samples 250 ns later, while the block rows allowed 150 ns of tree settling plus 160 ns of comparator recovery.
+     - serious
+     - A testbench of the string, both trees and the window together steps the selects by one level with the input half an LSB from the new threshold, over nine steps at mid-scale and near both ends.
+     - the project rows select_settle and select_errors, every corner, extracted core
+   * - 13
+     - The window testbench took an ideal 1 uA bias, and the start-up testbench loaded the bias with a 2u/2u stand-in.
+     - moderate
+     - The window testbench is fed by onelac_bias, and the start-up testbench loads onelac_bias with onelac_window itself.
+     - the window rows and bias_startup, every corner
+   * - 14
+     - Power-down was measured only from a cold start, with every node at zero.
+     - moderate
+     - The powerdown testbench wakes the macro, lets it run armed, asserts the request and then takes the currents. The cold start is run again in the same deck as a second figure.
+     - powerdown and powerdown_low_vddd (after a run), powerdown_cold and powerdown_cold_low_vddd
+   * - 15
+     - The window, bias and level-shifter schematics were grids of devices joined only by labels.
+     - moderate
+     - The three schematics are redrawn with wires, signal flow left to right and supplies at top and bottom. Their netlists were compared line by line with the earlier ones and are equal.
+     - the netlists written by ``make netlists``
+   * - 16
+     - Each select edge kicks the input through the input pair's gate capacitance, by about 13 mV for 3 ns with a 1 kOhm source.
+     - moderate
+     - The datasheet is to give the kickback and the highest source impedance at which sine_half still passes.
+     - the datasheet (not written yet, listed in signoff/pending)

@@ -38,3 +38,57 @@ The powerdown testbench ran its transient twice and its derived figures then rea
 Cause: not established. The deck held .meas cards with parameter expressions beside a tran command in its .control block, and ngspice ran a second analysis in which those measures failed.
 
 Fix: every measurement is made in the .control block after the transient, with literal windows.
+
+Time step collapse on the threshold ramp
+----------------------------------------
+
+With the logic left out, the ramp first ran with a 50 ns maximum step and stopped with "timestep too small" (about 1e-19 s) at a comparator edge, at a different edge in each corner. The same happened at 20 ns, and with the solver, gmin, iteration limit or node damping changed.
+
+Cause: the truncation-error estimate never settles after a comparator edge that falls inside one long step. With trtol raised to 1000, or chgtol raised, the run completed, so the step was cut by the error estimate and not by Newton failing. A run whose string or trees were replaced by ideal parts did not stop, but the device that starts it was not found.
+
+Fix: the ramp keeps the 50 ns step and sets trtol to 20. Its 62 thresholds at tt lie within 0.05 mV of a run with a 10 ns step and the default tolerance, which takes three times as long.
+
+Co-simulated testbenches twice as slow as the circuit needs
+-----------------------------------------------------------
+
+A whole-circuit testbench took about 5 CPU-seconds per simulated microsecond, and 60% of its time points lay within 5 ns after a clock edge.
+
+Cause: ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, and every corner of a pulse source is a breakpoint, after which the step restarts at a tenth of the gap. The 1 ns clock edges thus cost about 12 points each.
+
+Fix: the decks set xtrtol to 7 again, and the clock is a smooth wave with 1 ns edges (10 to 90 %), plus a triangle source whose corners fall on the clock edges, so that the logic sees each edge within a nanosecond. The ripple's square waves are smooth in the same way. sine_half at tt gave the same events, and a wake run's first event moved by 1.4 ns. Larger maximum steps in the co-simulated testbenches failed at the slow corner and are not used.
+
+Slower comparators in the drawn core
+------------------------------------
+
+The extracted window drew 1.07 uA more than the schematic at tt, and its upper comparator was 15.7 ns slower.
+
+Cause: the layout splits each 10/10 um mirror load into two 5 um fingers to interleave them. The narrower fingers need 16 mV more gate voltage, which the second stage's replica copies.
+
+Fix: the schematic now enters those loads as two fingers (ng=2), so schematic and layout agree. The delays stay inside their rows.
+
+Metal2 rules at stacked vias
+----------------------------
+
+Magic's first DRC of the window layout found 15 minimum-area errors (M2.d) where a via1 and a via2 sat on a bare 0.3 x 0.3 um Metal2 pad, and widening those pads then broke a Metal2 spacing (M2.b) next to the vlogic bus.
+
+Cause: the via stack procedure drew the smallest pad that encloses both vias.
+
+Fix: the stack draws a 0.5 x 0.3 um pad, the output stack moved up by 0.2 um, and the park device's drain via became a full stack.
+
+Select testbench measure at the last time point
+-----------------------------------------------
+
+The first run of the select-edge testbench failed a ``find ... at=`` measure whose time equalled the end of the run.
+
+Cause: ngspice treats a measure at the last time point as out of the interval.
+
+Fix: the run ends after the last measurement window.
+
+Power-down testbench after a reset
+----------------------------------
+
+The second transient of the powerdown testbench, for the cold start, stopped with an undefined parameter after ``alterparam pd_after={vddd}`` and ``reset``, and then found no saved currents.
+
+Cause: not established for the parameter. ``reset`` also clears the save list.
+
+Fix: the cold run moves the release and the request past its end with plain numbers, and the save line is repeated after the reset.

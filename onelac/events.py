@@ -203,28 +203,3 @@ def align(ideal, events):
     errors = [event.time - crossing.time for crossing, event in pairs]
     return Alignment(missed, extra, pairs, worst(errors) if errors else None)
 
-
-def ramp_thresholds(t, vectors, events, t0=T0, lsb=LSB, top=TOP):
-    require(vectors, ["vin", "up", "dn"])
-    vin, up, dn = vectors["vin"], vectors["up"], vectors["dn"]
-
-    # check the event set
-    expected = sorted([(level, True) for level in range(1, top + 1)]
-                      + [(level, False) for level in range(top)])
-    found = sorted((event.level, event.up) for event in events)
-    if found != expected:
-        ups = sum(event.up for event in events)
-        raise ValueError(f"ramp gave {ups} up and {len(events) - ups} down events, "
-                         f"expected each of {top} up and {top} down levels once")
-
-    # find each comparator edge
-    half = max(up.max(), dn.max()) / 2
-    rises = {True: edges(t, up, half), False: edges(t, dn, half)}
-    errors = []
-    for event in events:
-        before = rises[event.up][rises[event.up] < event.time]
-        if not len(before):
-            node = "up" if event.up else "dn"
-            raise ValueError(f"no rising edge of {node} before the event at {event.time * 1e6:.3f} us")
-        errors.append(float(np.interp(before[-1], t, vin)) - threshold(event.level, t0, lsb))
-    return errors

@@ -8,7 +8,8 @@ import numpy as np
 
 from . import raw
 from .events import (EVENT_NODES, SELECT_BITS, TOP, align, armed_level, decode_events,
-                     ideal_crossings, legal_state, ramp_thresholds)
+                     ideal_crossings, legal_state, worst)
+from .thresholds import RAMP_NODES, ramp_thresholds
 
 
 def figure(name, value):
@@ -72,24 +73,42 @@ def run_wake(args):
 
 
 def run_ramp(args):
-    t, vectors, events = load(args.raw, ["src", "vin", "up", "dn"] + EVENT_NODES)
-    result = compare(t, vectors, events, args.start, args.level)
-    figure("missed_events", len(result.missed))
-    figure("extra_events", len(result.extra))
-    errors = ramp_thresholds(t, vectors, events)
+    progress(f"reading {args.raw}")
+    t, vectors = raw.read(args.raw, RAMP_NODES)
+    result = ramp_thresholds(t, vectors, args.start)
+    progress(f"{len(result.thresholds)} thresholds from {args.start * 1e6:.3f} us")
+
+    # write the table for the mismatch sweep
+    if args.table:
+        with open(args.table, "w") as stream:
+            stream.write("level,direction,time_us,error_mv\n")
+            for item in result.thresholds:
+                stream.write(f"{item.level},{'up' if item.up else 'down'},{item.time * 1e6:.4f},{item.error * 1e3:.4f}\n")
+        progress(f"wrote {args.table}")
+
+    errors = [item.error for item in result.thresholds]
     figure("threshold_error_mv", max(abs(error) for error in errors) * 1e3)
+    figure("worst_error_mv", worst(errors) * 1e3)
+    for up, name in ((True, "up"), (False, "dn")):
+        mean = np.mean([item.error for item in result.thresholds if item.up == up])
+        figure(f"offset_{name}_mv", float(mean) * 1e3)
+    figure("spurious_edges", result.spurious)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelac.post",
                                      description="Print a bench's figures from its raw file.")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    for kind, run in (("events", run_events), ("ramp", run_ramp)):
-        command = kinds.add_parser(kind)
-        command.add_argument("raw")
-        command.add_argument("--start", type=float, required=True, help="stimulus start, s")
-        command.add_argument("--level", type=int, required=True, help="parked level")
-        command.set_defaults(run=run)
+    command = kinds.add_parser("events")
+    command.add_argument("raw")
+    command.add_argument("--start", type=float, required=True, help="stimulus start, s")
+    command.add_argument("--level", type=int, required=True, help="parked level")
+    command.set_defaults(run=run_events)
+    command = kinds.add_parser("ramp")
+    command.add_argument("raw")
+    command.add_argument("--start", type=float, required=True, help="ramp start, s")
+    command.add_argument("--table", help="CSV of every threshold")
+    command.set_defaults(run=run_ramp)
     command = kinds.add_parser("wake")
     command.add_argument("raw")
     command.add_argument("--release", type=float, required=True, help="power-down release, s")

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from onelac import events as ev
+from onelac import stimulus, thresholds
 from onelac.events import Crossing, Event, threshold
 from test_raw import write_raw
 
@@ -296,36 +297,45 @@ def test_decode_needs_a_high_level():
 
 # Ramp thresholds
 
-RAMP_SLOPE = 3.125e3
-RAMP_START, RAMP_LOW = 10e-6, 0.0875
-RAMP_TOP = RAMP_START + (0.5 - RAMP_LOW) / RAMP_SLOPE
-RAMP_STOP = RAMP_TOP + (0.5 - RAMP_LOW) / RAMP_SLOPE + 5e-6
+RAMP_START = 10.5e-6
+RAMP_PEAK, RAMP_STOP = stimulus.ramp_times(RAMP_START)
 RAMP_LEVELS = [(j, True) for j in range(1, 32)] + [(j, False) for j in range(30, -1, -1)]
 
 
 def ramp(t):
-    rising = RAMP_LOW + RAMP_SLOPE * (t - RAMP_START)
-    falling = 0.5 - RAMP_SLOPE * (t - RAMP_TOP)
-    return np.clip(np.minimum(rising, falling), RAMP_LOW, None)
+    rising = stimulus.LOW + stimulus.SLOPE * (t - RAMP_START)
+    falling = stimulus.HIGH - stimulus.SLOPE * (t - RAMP_PEAK)
+    return np.clip(np.minimum(rising, falling), stimulus.LOW, None)
 
 
-def ramp_bench(errors, vdda=1.2, vddd=1.2):
-    """Comparator edges at T(j) plus the given error, and the events they cause."""
-    rise = 20e-9
-    edges = [RAMP_START + (threshold(j) + error - RAMP_LOW) / RAMP_SLOPE if up
-             else RAMP_TOP + (0.5 - threshold(j) - error) / RAMP_SLOPE
+def ramp_bench(errors, vdda=1.2, vddd=1.2, glitch=None):
+    """Comparator edges at T(j) plus the given error, with the bench's select steps."""
+    rise, recover = 20e-9, 100e-9
+    steps = stimulus.steps(RAMP_START)
+    register = [(0.0, 0)] + steps
+    edges = [RAMP_START + (threshold(j) + error - stimulus.LOW) / stimulus.SLOPE if up
+             else RAMP_PEAK + (stimulus.HIGH - threshold(j) - error) / stimulus.SLOPE
              for (j, up), error in zip(RAMP_LEVELS, errors)]
-    times = [(math.floor(edge / CLOCK) + 3) * CLOCK for edge in edges]
-    events = [Event(time, j, up, int(time / CLOCK), False) for time, (j, up) in zip(times, RAMP_LEVELS)]
-    corners = [edge + offset for edge in edges for offset in (-rise / 2, rise / 2)]
-    t = grid(RAMP_STOP, 10e-9, breakpoints(events) + corners + [RAMP_START, RAMP_TOP])
-    nodes = logic_nodes(t, events, vddd)
+    extra = [] if glitch is None else [glitch, glitch + 5e-9]
+    corners = [edge + offset for edge in edges + extra for offset in (-rise / 2, rise / 2)]
+    t = grid(RAMP_STOP, 10e-9, [time + offset for time, _ in steps for offset in (0, 1e-9)] + corners)
+    nodes = {"src": ramp(t)}
+    nodes["vin"] = nodes["src"]
+    for bit in range(5):
+        nodes[f"sel_hi{bit}"] = pwl(t, [(time, level >> bit & 1) for time, level in register], vddd)
+        nodes[f"sel_lo{bit}"] = pwl(t, [(time, max(level - 1, 0) >> bit & 1) for time, level in register], vddd)
+
+    # each output rises at its threshold and falls after the step that follows
     for name, direction in (("up", True), ("dn", False)):
-        changes = [(change, on) for edge, event in zip(edges, events) if event.up == direction
-                   for change, on in ((edge - rise / 2, 1), (event.time + CLOCK, 0))]
-        nodes[name] = pwl(t, changes, vdda, edge=rise)
-    nodes["src"] = nodes["vin"] = ramp(t)
-    return t, nodes, events
+        changes = [(edge - rise / 2, 1) for edge, (j, up) in zip(edges, RAMP_LEVELS) if up == direction]
+        changes += [(time + recover, 0) for time, (j, up) in zip([time for time, _ in steps], RAMP_LEVELS)
+                    if up == direction]
+        if name == "dn":
+            changes = [(0.0, 1), (RAMP_START + (threshold(0) - stimulus.LOW) / stimulus.SLOPE, 0)] + changes[:-1]
+        if glitch is not None and name == "up":
+            changes += [(glitch, 1), (glitch + 5e-9, 0)]
+        nodes[name] = pwl(t, sorted(changes), vdda, edge=rise)
+    return t, nodes
 
 
 def ramp_errors(big_first):
@@ -337,22 +347,42 @@ def ramp_errors(big_first):
 @pytest.mark.parametrize("big_first", [True, False])
 def test_ramp_thresholds(big_first):
     errors = ramp_errors(big_first)
-    t, nodes, events = ramp_bench(errors)
-    found = ev.ramp_thresholds(t, nodes, ev.decode_events(t, nodes)[0])
-    assert found == pytest.approx(errors, abs=2e-6)
+    t, nodes = ramp_bench(errors)
+    result = thresholds.ramp_thresholds(t, nodes, RAMP_START)
+    assert [(item.level, item.up) for item in result.thresholds] == RAMP_LEVELS
+    assert [item.error for item in result.thresholds] == pytest.approx(errors, abs=2e-6)
+    assert result.spurious == 0
 
 
-@pytest.mark.parametrize("change", ["drop", "double", "relabel"])
-def test_ramp_count_must_be_exact(change):
-    t, nodes, events = ramp_bench([0.0] * 62)
-    if change == "drop":
-        events = events[:40] + events[41:]
-    elif change == "double":
-        events = events[:41] + [events[40]._replace(time=events[40].time + 4 * CLOCK)] + events[41:]
-    else:
-        events[5] = events[5]._replace(level=events[4].level)
-    with pytest.raises(ValueError, match="expected each of 31 up and 31 down"):
-        ev.ramp_thresholds(t, nodes, events)
+def test_ramp_glitch_is_counted_not_measured():
+    errors = ramp_errors(True)
+    glitch = RAMP_PEAK + 20e-6
+    t, nodes = ramp_bench(errors, glitch=glitch)
+    result = thresholds.ramp_thresholds(t, nodes, RAMP_START)
+    assert result.spurious == 1
+    assert [item.error for item in result.thresholds] == pytest.approx(errors, abs=2e-6)
+
+
+def test_ramp_missing_edge():
+    t, nodes = ramp_bench([0.0] * 62)
+    late = (t > RAMP_PEAK + 40e-6) & (t < RAMP_PEAK + 50e-6)
+    nodes["dn"] = np.where(late, 0.0, nodes["dn"])
+    with pytest.raises(ValueError, match="no rising edge of dn for level"):
+        thresholds.ramp_thresholds(t, nodes, RAMP_START)
+
+
+def test_ramp_swapped_outputs():
+    t, nodes = ramp_bench([0.0] * 62)
+    nodes["up"], nodes["dn"] = nodes["dn"], nodes["up"]
+    with pytest.raises(ValueError, match="no rising edge of up for level 1"):
+        thresholds.ramp_thresholds(t, nodes, RAMP_START)
+
+
+def test_ramp_lower_select_must_follow():
+    t, nodes = ramp_bench([0.0] * 62)
+    nodes["sel_lo2"] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="does not follow upper select"):
+        thresholds.ramp_thresholds(t, nodes, RAMP_START)
 
 
 # Command line
@@ -424,21 +454,24 @@ def test_post_wake_never_armed(tmp_path):
 
 @pytest.mark.parametrize("big_first", [True, False])
 def test_post_ramp(tmp_path, big_first):
-    t, nodes, events = ramp_bench(ramp_errors(big_first), vdda=1.14, vddd=1.32)
-    path = write_raw(tmp_path / "ramp.raw", {"time": t, **nodes})
-    run, figures = post("ramp", path, "--start", RAMP_START, "--level", 0)
+    t, nodes = ramp_bench(ramp_errors(big_first), vdda=1.14, vddd=1.32)
+    path = write_raw(tmp_path / "ramp.raw", {"time": t, **{f"v({name})": value for name, value in nodes.items()}})
+    run, figures = post("ramp", path, "--start", RAMP_START, "--table", tmp_path / "thresholds.csv")
     assert run.returncode == 0, run.stderr
-    assert figures == pytest.approx({"missed_events": 0, "extra_events": 0,
-                                     "threshold_error_mv": 4.6}, abs=2e-3)
+    assert figures["threshold_error_mv"] == pytest.approx(4.6, abs=2e-3)
+    assert figures["worst_error_mv"] == pytest.approx(4.6, abs=2e-3)
+    assert figures["spurious_edges"] == 0
+    table = (tmp_path / "thresholds.csv").read_text().splitlines()
+    assert table[0] == "level,direction,time_us,error_mv" and len(table) == 63
+    assert table[1].startswith("1,up,") and table[-1].startswith("0,down,")
 
 
-def test_post_ramp_short_count(tmp_path):
-    t, nodes, events = ramp_bench([0.0] * 62)
-    nodes["ev_valid"] = np.where(t > RAMP_TOP, 0.0, nodes["ev_valid"])
+def test_post_ramp_missing_select(tmp_path):
+    t, nodes = ramp_bench([0.0] * 62)
+    del nodes["sel_lo4"]
     path = write_raw(tmp_path / "ramp.raw", {"time": t, **nodes})
-    run, figures = post("ramp", path, "--start", RAMP_START, "--level", 0)
-    assert run.returncode == 1 and "31 up and 0 down" in run.stderr
-    assert figures["missed_events"] == 31
+    run, figures = post("ramp", path, "--start", RAMP_START)
+    assert run.returncode == 1 and "missing vectors sel_lo4" in run.stderr and not figures
 
 
 def test_post_bad_raw(tmp_path):

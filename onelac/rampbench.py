@@ -1,0 +1,132 @@
+"""Threshold ramp run by ngspice, resumed where a run stops short"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import raw, stimulus
+from .post import figure, progress
+from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "ramp.sp"
+CORE = ROOT / "spice" / "onelac_analog.spice"
+START = 3e-6
+# Three tries at 50 ns steps, then the 10 ns step and default trtol that no run
+# has stopped short with; the deck's trtol 20 goes with the 50 ns step.
+STEPS = ["50n", "50n", "50n", "10n"]
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/(\S+?)"?\s*$')
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def deck_text(stimulus_file, stop, step):
+    """benches/ramp.sp with the signoff header and cells, this run's stimulus and step."""
+    core = [line for line in CORE.read_text().splitlines() if not line.lower().startswith(".include")]
+    lines = DECK.read_text().splitlines()
+    text = [lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and match.group(1) == "spice/onelac_analog.spice":
+            text += core
+        elif match and match.group(1) == "build/benches/ramp_stimulus.inc":
+            text.append(f".include {stimulus_file}")
+        elif match:
+            raise RunError(f"{DECK}: unexpected include {line}")
+        elif line.startswith("tran "):
+            text.append(f"tran 10n {stop:.9g} 0 {step} uic")
+        elif line.startswith(".options trtol") and step != STEPS[0]:
+            text.append(".options trtol=7")
+        else:
+            text.append(line)
+
+    # the corner's supplies last, as signoff sets them in its own decks
+    text.append(f".param vdd={environment('SIGNOFF_VDD')} vddd={environment('SIGNOFF_VDDD')}")
+    return "\n".join(text) + "\n"
+
+
+def simulate(folder, name, resume, step):
+    """One ngspice run from resume (ramp time); returns its time axis, vectors and whether it finished."""
+    peak, stop = stimulus.ramp_times(START)
+    end = stop - resume + START if resume else stop
+    end += 1e-6
+    folder.joinpath(f"{name}.inc").write_text(stimulus.ramp_deck(START, resume))
+    deck = deck_text(folder / f"{name}.inc", end, step).replace("write ramp.raw", f"write {name}.raw")
+    folder.joinpath(f"{name}.sp").write_text(deck)
+    progress(f"{name}: ramp from {resume * 1e6:.3f} us, {step} steps")
+    with open(folder / f"{name}.log", "w") as log:
+        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                       check=False)
+    try:
+        t, vectors = raw.read(folder / f"{name}.raw", RAMP_NODES)
+    except raw.RawError as error:
+        raise RunError(f"{name}: {error}; see {folder / (name + '.log')}") from None
+    finished = t[-1] >= end * (1 - 1e-9)
+    if not finished:
+        progress(f"{name}: stopped at {t[-1] * 1e6:.3f} us of {end * 1e6:.3f} us")
+    return t, vectors, finished
+
+
+def measure(folder):
+    levels = ramp_levels()
+    # ramp time of the step that follows each threshold
+    follows = [time for time, _ in stimulus.steps(START)]
+    found, resume, attempt, spurious = [], 0.0, 0, 0
+    while len(found) < len(levels):
+        if attempt == len(STEPS):
+            raise RunError(f"the ramp stopped short {attempt} times; thresholds from {len(found) + 1} on are missing")
+        shift = START - resume if resume else 0.0
+        t, vectors, finished = simulate(folder, f"ramp{attempt}", resume, STEPS[attempt])
+        attempt += 1
+
+        # keep the thresholds whose following step the run reached
+        reached = t[-1] - shift
+        todo = [index for index in range(len(found), len(levels)) if finished or follows[index] < reached]
+        result = ramp_thresholds(t, vectors, START, [levels[index] for index in todo])
+        found += [item._replace(time=item.time - shift) for item in result.thresholds]
+        spurious += result.spurious
+        if not finished:
+            resume = follows[len(found) - 1] if found else 0.0
+    return found, attempt - 1, spurious
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines = SPICEINIT + [f"osdi {osdi / name}.osdi" for name in MODELS]
+        folder.joinpath(".spiceinit").write_text("\n".join(lines) + "\n")
+        found, resumed, spurious = measure(folder)
+    except (RunError, ValueError, OSError) as error:
+        print(f"onelac.rampbench: error: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "thresholds.csv", "w") as stream:
+        stream.write("level,direction,time_us,error_mv\n")
+        for item in found:
+            stream.write(f"{item.level},{'up' if item.up else 'down'},{item.time * 1e6:.4f},{item.error * 1e3:.4f}\n")
+    errors = [item.error for item in found]
+    figure("threshold_error_mv", max(abs(error) for error in errors) * 1e3)
+    for up, name in ((True, "up"), (False, "dn")):
+        chosen = [item.error for item in found if item.up == up]
+        figure(f"offset_{name}_mv", sum(chosen) / len(chosen) * 1e3)
+    figure("spurious_edges", spurious)
+    figure("resumed_runs", resumed)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
