@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ramp.sp"
 CORE = ROOT / "spice" / "onelac_analog.spice"
 START = 3e-6
-# Three tries at 50 ns steps, then the 10 ns step and default trtol that no run
-# has stopped short with; the deck's trtol 20 goes with the 50 ns step.
-STEPS = ["50n", "50n", "50n", "10n"]
+# Each try after a stop takes a shorter step, since a run stops at the same
+# place with the same step; the last is the 10 ns step with the default trtol,
+# with which no run has stopped short.
+ATTEMPTS = [("100n", 20), ("70n", 20), ("50n", 20), ("35n", 20), ("25n", 20), ("10n", 7)]
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
 MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/(\S+?)"?\s*$')
@@ -33,7 +34,7 @@ def environment(name):
     return value
 
 
-def deck_text(stimulus_file, stop, step):
+def deck_text(stimulus_file, stop, step, trtol):
     """benches/ramp.sp with the signoff header and cells, this run's stimulus and step."""
     core = [line for line in CORE.read_text().splitlines() if not line.lower().startswith(".include")]
     lines = DECK.read_text().splitlines()
@@ -48,8 +49,8 @@ def deck_text(stimulus_file, stop, step):
             raise RunError(f"{DECK}: unexpected include {line}")
         elif line.startswith("tran "):
             text.append(f"tran 10n {stop:.9g} 0 {step} uic")
-        elif line.startswith(".options trtol") and step != STEPS[0]:
-            text.append(".options trtol=7")
+        elif line.startswith(".options trtol"):
+            text.append(f".options trtol={trtol}")
         else:
             text.append(line)
 
@@ -58,13 +59,13 @@ def deck_text(stimulus_file, stop, step):
     return "\n".join(text) + "\n"
 
 
-def simulate(folder, name, resume, step):
+def simulate(folder, name, resume, step, trtol):
     """One ngspice run from resume (ramp time); returns its time axis, vectors and whether it finished."""
     peak, stop = stimulus.ramp_times(START)
     end = stop - resume + START if resume else stop
     end += 1e-6
     folder.joinpath(f"{name}.inc").write_text(stimulus.ramp_deck(START, resume))
-    deck = deck_text(folder / f"{name}.inc", end, step).replace("write ramp.raw", f"write {name}.raw")
+    deck = deck_text(folder / f"{name}.inc", end, step, trtol).replace("write ramp.raw", f"write {name}.raw")
     folder.joinpath(f"{name}.sp").write_text(deck)
     progress(f"{name}: ramp from {resume * 1e6:.3f} us, {step} steps")
     with open(folder / f"{name}.log", "w") as log:
@@ -86,10 +87,10 @@ def measure(folder):
     follows = [time for time, _ in stimulus.steps(START)]
     found, resume, attempt, spurious = [], 0.0, 0, 0
     while len(found) < len(levels):
-        if attempt == len(STEPS):
+        if attempt == len(ATTEMPTS):
             raise RunError(f"the ramp stopped short {attempt} times; thresholds from {len(found) + 1} on are missing")
         shift = START - resume if resume else 0.0
-        t, vectors, finished = simulate(folder, f"ramp{attempt}", resume, STEPS[attempt])
+        t, vectors, finished = simulate(folder, f"ramp{attempt}", resume, *ATTEMPTS[attempt])
         attempt += 1
 
         # keep the thresholds whose following step the run reached
