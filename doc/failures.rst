@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic unless the entry names the extracted window.
 
 Search loads one level high after power-down
 --------------------------------------------
@@ -42,11 +42,11 @@ Fix: every measurement is made in the .control block after the transient, with l
 Time step collapse on the threshold ramp
 ----------------------------------------
 
-With the logic left out, the ramp first ran with a 50 ns maximum step and stopped with "timestep too small" (about 1e-19 s) at a comparator edge, at a different edge in each corner. The same happened at 20 ns, and with the solver, gmin, iteration limit or node damping changed.
+With the logic left out, the ramp first ran with a 50 ns maximum step and stopped with "timestep too small" (about 1e-19 s) at a comparator edge, at a different edge in each corner and sample. It also stopped at 20, 25 and 100 ns, with trtol raised to 20, 100 or 1000, with the KLU solver, and with gmin, the iteration limit or node damping changed. Over 16 mismatch samples at tt, 3 to 5 runs stopped at every step of 20 ns or more that was tried. The six runs made with a 10 or 15 ns step did not stop, but such a run takes three times as long.
 
-Cause: the truncation-error estimate never settles after a comparator edge that falls inside one long step. With trtol raised to 1000, or chgtol raised, the run completed, so the step was cut by the error estimate and not by Newton failing. A run whose string or trees were replaced by ideal parts did not stop, but the device that starts it was not found.
+Cause: not established. The run stops in the step after one in which a comparator output and the kit buffer behind it switch completely. Replacing the string or the trees with ideal parts moved or removed the stop in single runs, so no one device was found.
 
-Fix: the ramp keeps the 50 ns step and sets trtol to 20. Its 62 thresholds at tt lie within 0.05 mV of a run with a 10 ns step and the default tolerance, which takes three times as long.
+Fix: onelac/rampbench.py runs the ramp with steps of up to 100 ns and trtol 20, and when a run stops short it resumes the ramp, parked mid-step before the first threshold that the run did not complete, with the next shorter step (70, 50, 35, 25 and finally 10 ns with the default trtol). The thresholds of three samples lay within 0.14 mV of a run with a 10 ns step throughout.
 
 Co-simulated testbenches twice as slow as the circuit needs
 -----------------------------------------------------------
@@ -55,7 +55,16 @@ A whole-circuit testbench took about 5 CPU-seconds per simulated microsecond, an
 
 Cause: ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, and every corner of a pulse source is a breakpoint, after which the step restarts at a tenth of the gap. The 1 ns clock edges thus cost about 12 points each.
 
-Fix: the decks set xtrtol to 7 again, and the clock is a smooth wave with 1 ns edges (10 to 90 %), plus a triangle source whose corners fall on the clock edges, so that the logic sees each edge within a nanosecond. The ripple's square waves are smooth in the same way. sine_half at tt gave the same events, and a wake run's first event moved by 1.4 ns. Larger maximum steps in the co-simulated testbenches failed at the slow corner and are not used.
+Fix: the decks set xtrtol to 7 again, and the clock is a smooth wave with 1 ns edges (10 to 90 %), plus a triangle source whose corners fall on the clock edges, so that the logic sees each edge within a nanosecond. The ripple's square waves are smooth in the same way. sine_half at tt gave the same events, and a wake run's first event moved by 1.4 ns. The co-simulated testbenches keep a 10 ns maximum step (5 ns for the ripple), because sine_half at slow_cold stopped with "timestep too small" at 12.5, 15, 25 and 50 ns, and the ripple testbench at 10 ns.
+
+Last event after the end of the run
+-----------------------------------
+
+With the extracted window, sine_full at fast_hot missed its last crossing, of T(15) upward at 110.0 us.
+
+Cause: the event came 0.57 us after the crossing, and the run ended at 110.5 us, before the event and before the crossing's acceptance window closed.
+
+Fix: the sine testbenches hold the source mid-step after the stimulus and run 1 us longer, so that every event of the stimulus falls inside the run.
 
 Slower comparators in the drawn core
 ------------------------------------

@@ -488,3 +488,61 @@ def test_post_bad_raw(tmp_path):
 def test_post_bad_level(tmp_path):
     run, figures = post("events", tmp_path / "none.raw", "--start", 0, "--level", 32)
     assert run.returncode != 0 and "outside 0 to 31" in run.stderr
+
+
+# Ramp stimulus and its resumed runs
+
+def pwl_points(text, name):
+    line = " ".join(part.strip("+ ") for part in text.split(f"{name} ")[1].split(")")[0].split("\n"))
+    numbers = [float(item) if "{" not in item else 1.0 for item in line.split("(", 1)[1].split()]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def test_ramp_deck_whole():
+    text = stimulus.ramp_deck(RAMP_START)
+    expected = [(0, stimulus.LOW), (RAMP_START, stimulus.LOW), (RAMP_PEAK, stimulus.HIGH), (RAMP_STOP, stimulus.LOW)]
+    assert np.allclose(pwl_points(text, "vsrc"), expected, rtol=1e-6, atol=1e-12)
+    assert text.count("pwl(") == 11
+
+
+@pytest.mark.parametrize("index", [5, 40])
+def test_ramp_deck_resumed(index):
+    steps = stimulus.steps(RAMP_START)
+    resume, held = steps[index]
+    shift = RAMP_START - resume
+    text = stimulus.ramp_deck(RAMP_START, resume)
+
+    # parked where the whole ramp stood, then the same ramp moved in time
+    source = pwl_points(text, "vsrc")
+    assert source[0] == pytest.approx((0, stimulus.source_at(resume, RAMP_START)))
+    assert source[1][0] == pytest.approx(RAMP_START)
+    assert source[-1] == pytest.approx((RAMP_STOP + shift, stimulus.LOW))
+    assert abs(source[0][1] - threshold(held + (0.5 if index < 31 else -0.5))) < 1e-9
+
+    # the first select edge after the park is the next step of the whole ramp
+    bits = [pwl_points(text, f"vselhi{bit}") for bit in range(5)]
+    assert sum(int(points[0][1] > 0.5) << bit for bit, points in enumerate(bits)) == held
+    edges = sorted(time for points in bits for time, _ in points[1:] if time > 0)
+    assert edges[0] == pytest.approx(steps[index + 1][0] + shift)
+
+
+def test_ramp_bench_deck(monkeypatch, tmp_path):
+    from onelac import rampbench
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.08")
+    lines = rampbench.deck_text(tmp_path / "ramp1.inc", 150e-6, "35n", 20).splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert f".include {tmp_path / 'ramp1.inc'}" in lines
+    assert not any("$ROOT" in line for line in lines)
+    assert ".subckt onelac_analog" in " ".join(lines)
+    assert "tran 10n 0.00015 0 35n uic" in lines and ".options trtol=20" in lines
+    assert lines[-1] == ".param vdd=1.14 vddd=1.08"
+
+
+def test_ramp_bench_needs_signoff(monkeypatch, capsys):
+    from onelac import rampbench
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rampbench.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
