@@ -22,43 +22,64 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas from the PDK and estimated wire loads, simulated in ngspice 45 with the control logic co-simulated through d_cosim. None is from the model or from an extracted layout yet. The figures were taken from the CI run of commit 873cb68 on 2026-12-21 (`.ci/run` in a fresh clone, which calls `make test` and so `signoff run signoff/onelac.toml`). Since that run, signoff/onelac.toml simulates the window core from its extracted layout (see Layout below), so a new run will give somewhat different figures. Each result is the worst over the corners listed, and the last column names the testbench that made it.
+The figures below were taken from the CI run of commit 7812470 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Every whole-circuit and window testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads; the tree testbench alone is all schematic. None is from the model, which is not built yet. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit.
 
-| Figure (row) | Limit | Result | Corners | Testbench |
-|---|---|---|---|---|
-| Missed events, half period of the full-scale 10 kHz sine about the upper peak (sine_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_half |
-| Extra events, the same half period (sine_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_half |
-| Missed events, one whole period through both clamps (period_missed) | at most 0 events | 0 events | tt | sine_full |
-| Extra events, one whole period through both clamps (period_extra) | at most 0 events | 0 events | tt | sine_full |
-| Worst of the 62 thresholds against ideal, slow ramp, untrimmed (threshold) | at most 6.25 mV | 2.068 mV | tt, 16 mismatch samples | ramp |
-| Extra events under 50 mVpp at 1 MHz and 20 mVpp at 25 MHz on vdda (ripple_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot | ripple |
-| Power-down release to the first correct event (wake) | at most 10 us | 7.441 us | tt, slow_cold, fast_hot | wake |
-| Bias start-up from zero to within 2% (bias_startup) | at most 2 us | 0.1514 us | tt, slow_cold, fast_hot | bias_startup |
-| Active power, vdda plus vrefh, over one period of the sine (power) | at most 60 uW | 22.43 uW | tt | sine_full |
-| Active power, stretch (power_low) | at most 30 uW | 22.43 uW | tt | sine_full |
-| Power-down current of vdda, vrefh and vrefl (1.26 V, 100 C) (powerdown) | at most 0.5 uA | 0.07687 uA | fast_hot | powerdown |
-| Missed events, one whole period, every corner (period_missed_corners) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_full |
-| Extra events, one whole period, every corner (period_extra_corners) | at most 0 events | 0 events | tt, slow_cold, fast_hot | sine_full |
-| Missed events under supply ripple (ripple_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot | ripple |
-| Illegal loads and false events at wake (wake_wrong) | at most 0 events | 0 events | tt, slow_cold, fast_hot | wake |
-| Extra events, 1 MHz ripple delayed 1/4, 1/2, 3/4 of a clock period (ripple_phase_extra) | at most 0 events | 0 events | tt, slow_cold, fast_hot, three delays each | ripple |
-| Missed events, the same three delays (ripple_phase_missed) | at most 0 events | 0 events | tt, slow_cold, fast_hot, three delays each | ripple |
-| Power-down current with vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.07673 uA | fast_hot vddd=1.08 | powerdown |
-| Tree settling to 0.5 mV, select 15 to 16 (tree_settle) | at most 150 ns | 83.84 ns | tt, slow_cold, fast_hot | tree |
-| Tree settling to 0.5 mV, select 16 to 15 (tree_settle_down) | at most 150 ns | 93.61 ns | tt, slow_cold, fast_hot | tree |
-| Upper comparator delay at 12.57 mV/us (window_delay_up) | at most 200 ns | 140.2 ns | tt, slow_cold, fast_hot | window |
-| Lower comparator delay at 12.57 mV/us (window_delay_dn) | at most 200 ns | 111.9 ns | tt, slow_cold, fast_hot | window |
-| Lower comparator delay through 0.1 V (window_delay_bottom) | at most 200 ns | 93.69 ns | tt, slow_cold, fast_hot | window |
-| Upper comparator delay through 0.5 V (window_delay_top) | at most 200 ns | 142.8 ns | tt, slow_cold, fast_hot | window |
-| Comparator recovery after a one-LSB window step (window_recovery) | at most 160 ns | 107.7 ns | tt, slow_cold, fast_hot | window |
+| Row | Limit | Result | Margin | Worst at | Testbench |
+|---|---|---|---|---|---|
+| Missed events, half period of the full-scale 10 kHz sine about the upper peak (sine_missed) | at most 0 events | 0 | 0 | every corner | sine_half |
+| Extra events, the same (sine_extra) | at most 0 events | 0 | 0 | every corner | sine_half |
+| Missed events, one whole period through both clamps (period_missed) | at most 0 events | 0 | 0 | tt | sine_full |
+| Extra events, the same (period_extra) | at most 0 events | 0 | 0 | tt | sine_full |
+| Worst of the 62 thresholds against ideal, slow ramp, untrimmed, 16 mismatch samples (threshold) | at most 6.25 mV | 1.952 mV | 4.30 mV | tt, sample 7 | ramp |
+| Extra events under 50 mVpp at 1 MHz and 20 mVpp at 25 MHz on vdda (ripple_extra) | at most 0 events | 0 | 0 | every corner | ripple |
+| Power-down release to the first correct event (wake) | at most 10 us | 7.446 us | 2.55 us | tt | wake |
+| Bias start-up from zero to within 2%, loaded by the window (bias_startup) | at most 2 us | 0.152 us | 1.85 us | slow_cold | bias_startup |
+| Active power, vdda plus vrefh, one period of the sine (power) | at most 60 uW | 24.04 uW | 35.96 uW | tt | sine_full |
+| Active power, stretch (power_low) | at most 30 uW | 24.04 uW | 5.96 uW | tt | sine_full |
+| Power-down current of vdda, vrefh and vrefl after a run, 1.26 V, 100 C (powerdown) | at most 0.5 uA | 0.105 uA | 0.395 uA | fast_hot | powerdown |
+| Missed events, half period about the lower peak (sine_low_missed) | at most 0 events | 0 | 0 | slow_cold, fast_hot | sine_half |
+| Extra events, the same (sine_low_extra) | at most 0 events | 0 | 0 | slow_cold, fast_hot | sine_half |
+| Missed events, sine_half, 4 mismatch samples (sine_missed_mismatch) | at most 0 events | 0 | 0 | tt, every sample | sine_half |
+| Extra events, the same (sine_extra_mismatch) | at most 0 events | 0 | 0 | tt, every sample | sine_half |
+| Missed events under supply ripple (ripple_missed) | at most 0 events | 0 | 0 | every corner | ripple |
+| Illegal loads and false events at wake (wake_wrong) | at most 0 events | 0 | 0 | every corner | wake |
+| Extra events, 1 MHz ripple walked across the clock period (ripple_sweep_extra) | at most 0 events | 0 | 0 | every corner | ripple |
+| Missed events, the same (ripple_sweep_missed) | at most 0 events | 0 | 0 | every corner | ripple |
+| Power-down current after a run, vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.101 uA | 0.399 uA | fast_hot | powerdown |
+| Power-down current from a cold start (powerdown_cold) | at most 0.5 uA | 0.0961 uA | 0.404 uA | fast_hot | powerdown |
+| Power-down current from a cold start, vddd at 1.08 V (powerdown_cold_low_vddd) | at most 0.5 uA | 0.0964 uA | 0.404 uA | fast_hot | powerdown |
+| Tree settling to 0.5 mV, select 15 to 16 (tree_settle), schematic | at most 150 ns | 83.8 ns | 66.2 ns | slow_cold | tree |
+| Tree settling to 0.5 mV, select 16 to 15 (tree_settle_down), schematic | at most 150 ns | 93.6 ns | 56.4 ns | slow_cold | tree |
+| Upper comparator delay at 12.57 mV/us (window_delay_up) | at most 200 ns | 167.8 ns | 32.2 ns | slow_cold | window |
+| Lower comparator delay at 12.57 mV/us (window_delay_dn) | at most 200 ns | 123.5 ns | 76.5 ns | slow_cold | window |
+| Lower comparator delay through 0.1 V (window_delay_bottom) | at most 200 ns | 114.9 ns | 85.1 ns | slow_cold | window |
+| Upper comparator delay through 0.5 V (window_delay_top) | at most 200 ns | 171.2 ns | 28.8 ns | slow_cold | window |
+| Comparator recovery after a one-LSB window step (window_recovery) | at most 160 ns | 128.7 ns | 31.3 ns | slow_cold | window |
+| Select edge to both comparator outputs correct, nine one-level steps (select_settle) | at most 200 ns | 160.1 ns | 39.9 ns | slow_cold | select |
+| Select steps with a wrong output or a failed measure (select_errors) | at most 0 cases | 0 | 0 | every corner | select |
+| Upper comparator delay, window core alone (window.toml delay_up) | at most 200 ns | 167.8 ns | 32.2 ns | slow_cold | window |
 
-The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet.
+The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet, and `signoff run signoff/onelac.toml` therefore ends in SIGNOFF OPEN. `signoff run signoff/window.toml` ends in SIGNOFF PASS, and both planted faults (two taps of the tree in the wrong order, caught by sine_low_missed; a via left out of the window layout, caught by LVS) are caught.
 
-One ramp run (276 us simulated, tt, no mismatch, `signoff sim signoff/onelac.toml ramp --corner tt --samples 0` alone on the machine) took 481 s of CPU time. The whole CI run of commit 873cb68 took 1299 s of wall time and 165 minutes of CPU time on 8 cores, and each of its 16 ramp samples took 417 to 535 s.
+The CI run took 599 s of wall time on 8 cores and 54.0 CPU-minutes (53.7 user and 0.3 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. The CPU time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores.
 
-The plot below is from `make demo` (sine_full at tt, schematic). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
+| Testbench | Runs | CPU time of one run | Total |
+|---|---|---|---|
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 113 s (at most 136 s) | 1015 s |
+| ramp (16 mismatch samples) | 16 | 50 s (at most 80 s) | 800 s |
+| ripple | 6 | 81 s | 488 s |
+| sine_full | 1 | 217 s | 217 s |
+| select | 3 | 72 s | 215 s |
+| wake | 3 | 27 s | 81 s |
+| powerdown | 2 | 27 s | 54 s |
+| window | 3 | 12 s | 36 s |
+| tree | 3 | 10 s | 29 s |
+| bias_startup | 3 | 5 s | 15 s |
+| planted tree fault (sine_half, lower half) | 2 | run side by side in 126 s of wall time | about 250 s |
 
-![Full-scale 10 kHz sine at tt: source and reported level](doc/sine_full.png)
+Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). One ramp run alone at tt with no mismatch (`signoff sim signoff/onelac.toml ramp --corner tt --samples 0`, outside CI, resumed once) took 51.7 CPU-seconds.
+
+Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
 ## Layout
 
@@ -66,21 +87,20 @@ The window core (onelac_window, both comparators with their bias mirror) is draw
 
 ![Window core layout](doc/window_layout.png)
 
-signoff/window.toml signs the core off alone: DRC in the PDK's KLayout deck, LVS against the schematic netlist, capacitance extraction, and the upper comparator's mid-scale delay on the extracted netlist at the three corners. Its planted fault leaves out the via at the foot of each mirror line, which LVS must catch. signoff/onelac.toml simulates the extracted core in the whole circuit. The table below is from `signoff run signoff/window.toml` and `signoff sim` on this layout, outside CI.
+signoff/window.toml signs the core off alone: DRC in the PDK's KLayout deck, LVS against the schematic netlist, capacitance extraction, and the upper comparator's mid-scale delay on the extracted netlist at the three corners. Its planted fault leaves out the via at the foot of each mirror line, which LVS must catch. signoff/onelac.toml simulates the extracted core (capacitance only) in every whole-circuit testbench, while the string, the trees, the bias and the level shifter stay schematic with their estimated wire loads.
 
 | Figure | Result |
 |---|---|
 | DRC errors (KLayout deck) | 0 |
 | LVS | 36 devices and 9 ports match |
 | Area | 3220 um2 (76.4 x 42.1 um) |
-| Wiring capacitance | 239 fF |
-| Upper comparator delay, extracted (schematic) | 150.0 ns (134.4 ns) at tt, 157.9 ns at slow_cold, 141.5 ns at fast_hot |
-| Lower comparator delay at tt, extracted (schematic) | 109.4 ns (99.6 ns) |
-| Comparator recovery at tt, extracted (schematic) | 115.2 ns (103.8 ns) |
-| Window core supply current at tt, extracted (schematic) | 15.43 uA (14.37 uA) |
-| sine_half at tt, extracted core | 0 missed, 0 extra, 31 events |
+| Wiring capacitance that extraction adds | 239 fF |
+| Upper comparator delay at tt, extracted (schematic) | 144.7 ns (125.1 ns) |
+| Window and bias supply current at tt, extracted (schematic) | 18.30 uA (18.30 uA) |
 
-The extracted core draws 1.07 uA more than the schematic because the layout splits each 10/10 um mirror load into two 5 um wide fingers. The narrower fingers need 16 mV more gate voltage, which the replica NMOS of the second stage copies. The schematic with the loads entered as two fingers (ng=2) gives the same current and mirror voltage as the extracted netlist.
+The table is from the CI run above, but for the schematic figures, which come from `signoff sim signoff/onelac.toml window --corner tt --schematic` outside CI. The wiring adds 20 ns to the upper comparator's delay at tt. The wiring capacitance is spread evenly over the two comparators: about 36 fF on each mirror node, 10.6 fF on each first-stage output and 8.3 fF on each second-stage output.
+
+The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the layout draws it, because the narrower fingers need 16 mV more gate voltage, which the second stage's replica copies.
 
 ## Using it
 
@@ -101,6 +121,8 @@ make test
 One testbench at one corner, while you design, is run with `signoff sim signoff/onelac.toml BENCH --corner tt`.
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`.
+
+Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Each takes about 15 minutes on 8 cores.
 
 ## Design
 
@@ -128,13 +150,18 @@ The ports of onelac_analog are listed below. The control logic and its co-simula
 
 The measurement is the event extractor in the Python package onelac. It reads the testbench's binary raw file, decodes the events at each ev_valid, builds the ideal hysteretic crossing list of the source waveform, and aligns the two in order by level and direction. An event is accepted for a crossing of T(j) from when the source comes within half an LSB of T(j) until it is half an LSB past it (or turns), plus 620 ns and one timer period. Unmatched crossings are missed events and unmatched events are extra.
 
+The thresholds come from the ramp testbench, which leaves the clock and the logic out. The input rises from 0.0875 V to 0.5 V at 3.125 mV/us and falls back, and the testbench steps the tree selects as the loop would, half an LSB past each threshold, so that each comparator has 2 us to fire and 2 us to recover. A threshold is the input voltage when the comparator output that the step serves crosses vdda/2, each comparator judged at its own threshold. The script onelac/rampbench.py runs benches/ramp.sp with steps of up to 100 ns. Some runs stop with "timestep too small" at a comparator edge (see doc/failures.rst), and the script then resumes the ramp, parked mid-step before the first threshold that the run did not complete, with a shorter step. The resumed runs of a sample are counted in its figure resumed_runs.
+
 | Folder | Contents |
 |---|---|
 | cells/ | leaf schematics and symbols |
 | spice/ | the analog core |
 | rtl/ | control logic |
+| layout/ | the Magic script of the window core and its picture |
 | benches/ | ngspice testbenches and their common rig |
-| onelac/ | event extractor and the demo plot |
-| tests/ | tests of the extractor; tests/cases holds inputs written here |
+| onelac/ | event extractor, threshold measurement, ramp stimulus and script, sweep tables, demo plot |
+| tests/ | tests of the Python package; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
-| doc/ | design review and design failures |
+| sweeps/ | the configuration of the corner crossings, outside CI |
+| results/ | the committed tables of the sweeps |
+| doc/ | design review, design failures, plots |
