@@ -81,6 +81,10 @@ Seven of the 16 ramp samples of that run stopped short once or twice and were re
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
+The plot below is from `make demo` at commit bcece7f (sine_full at tt, extracted window core). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
+
+![Full-scale 10 kHz sine at tt: source and reported level](doc/sine_full.png)
+
 ## Layout
 
 The window core (onelac_window, both comparators with their bias mirror) is drawn by layout/onelac_window.tcl, one Magic script on the PDK's device generator, and `make layout` writes build/layout/onelac_window.gds. Each input pair is two rows of ten 4/2 um fingers, A A B B B B A A over B B A A A A B B, with a dummy at each end of a row whose gate is tied to the tail. The mirror loads are two rows of 5/10 um fingers, L K over K L. The upper comparator is the mirror image of the lower one about the bias column. The NMOS sit inside a substrate ring, and each PMOS well (supply, rail, and the two tails) has its own n-well ring.
@@ -104,7 +108,7 @@ The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the lay
 
 ## Using it
 
-The project needs ngspice 45, xschem, Verilator with ngspice's vlnggen, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`; KLayout draws the layout picture. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 To run the full-scale sine at the typical corner and write the event table (build/demo/events.csv) and a plot (build/demo/sine_full.png):
 
