@@ -102,7 +102,7 @@ signoff/window.toml signs the core off alone: DRC in the PDK's KLayout deck, LVS
 | Upper comparator delay at tt, extracted (schematic) | 144.7 ns (125.1 ns) |
 | Window and bias supply current at tt, extracted (schematic) | 18.30 uA (18.30 uA) |
 
-The table is from the CI run above, but for the schematic figures, which come from `signoff sim signoff/onelac.toml window --corner tt --schematic` outside CI. The wiring adds 20 ns to the upper comparator's delay at tt. The wiring capacitance is spread evenly over the two comparators: about 36 fF on each mirror node, 10.6 fF on each first-stage output and 8.3 fF on each second-stage output.
+The table is from the CI run above, but for the schematic figures, which come from `signoff sim signoff/onelac.toml window --corner tt --schematic` outside CI. The wiring adds 20 ns to the upper comparator's delay at tt. In the extracted netlist the wiring capacitance sits evenly on the two comparators: about 36 fF on each mirror node, 10.6 fF on each first-stage output and 8.3 fF on each second-stage output.
 
 The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the layout draws it, because the narrower fingers need 16 mV more gate voltage, which the second stage's replica copies.
 
@@ -126,7 +126,7 @@ One testbench at one corner, while you design, is run with `signoff sim signoff/
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`.
 
-Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Each takes about 15 minutes on 8 cores.
+Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
 ## Design
 
