@@ -9,7 +9,7 @@ import numpy as np
 from . import raw
 from .events import (EVENT_NODES, SELECT_BITS, TOP, align, armed_level, decode_events,
                      ideal_crossings, legal_state, worst)
-from .thresholds import RAMP_NODES, ramp_thresholds
+from .thresholds import RAMP_NODES, ramp_thresholds, write_table
 
 
 def figure(name, value):
@@ -80,10 +80,7 @@ def run_ramp(args):
 
     # write the table for the mismatch sweep
     if args.table:
-        with open(args.table, "w") as stream:
-            stream.write("level,direction,time_us,error_mv\n")
-            for item in result.thresholds:
-                stream.write(f"{item.level},{'up' if item.up else 'down'},{item.time * 1e6:.4f},{item.error * 1e3:.4f}\n")
+        write_table(args.table, result.thresholds)
         progress(f"wrote {args.table}")
 
     errors = [item.error for item in result.thresholds]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import raw, stimulus
 from .post import figure, progress
-from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds
+from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ramp.sp"
@@ -61,7 +61,7 @@ def deck_text(stimulus_file, stop, step, trtol):
 
 def simulate(folder, name, resume, step, trtol):
     """One ngspice run from resume (ramp time); returns its time axis, vectors and whether it finished."""
-    peak, stop = stimulus.ramp_times(START)
+    stop = stimulus.ramp_times(START)[1]
     end = stop - resume + START if resume else stop
     end += 1e-6
     folder.joinpath(f"{name}.inc").write_text(stimulus.ramp_deck(START, resume))
@@ -115,10 +115,7 @@ def main():
         print(f"onelac.rampbench: error: {error}", file=sys.stderr)
         return 1
 
-    with open(folder / "thresholds.csv", "w") as stream:
-        stream.write("level,direction,time_us,error_mv\n")
-        for item in found:
-            stream.write(f"{item.level},{'up' if item.up else 'down'},{item.time * 1e6:.4f},{item.error * 1e3:.4f}\n")
+    write_table(folder / "thresholds.csv", found)
     errors = [item.error for item in found]
     figure("threshold_error_mv", max(abs(error) for error in errors) * 1e3)
     for up, name in ((True, "up"), (False, "dn")):

@@ -63,13 +63,13 @@ def meets(spec, value):
 
 
 def failed_runs(folder, bench):
-    # a run with no figure left a post log or run log with its reason
+    # a run with no figure left its reason in the script's, the post's or ngspice's log
     failures = []
     for run in sorted((Path(folder) / "spec" / bench).iterdir()):
         if (run / "thresholds.csv").exists():
             continue
         reason = "no thresholds written"
-        for log in ("post.log", "run.log"):
+        for log in ("command.log", "post.log", "run.log"):
             path = run / log
             if path.exists():
                 lines = [line for line in path.read_text(errors="replace").splitlines() if "error" in line.lower()]

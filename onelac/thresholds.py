@@ -75,3 +75,10 @@ def ramp_thresholds(t, vectors, t_start, expected=None, t0=T0, lsb=LSB, top=TOP)
         error = float(np.interp(times[-1], t, vectors["vin"])) - threshold(level, t0, lsb)
         result.append(Threshold(level, up, float(times[-1]), error))
     return RampResult(result, spurious)
+
+
+def write_table(path, thresholds):
+    with open(path, "w") as stream:
+        stream.write("level,direction,time_us,error_mv\n")
+        for item in thresholds:
+            stream.write(f"{item.level},{'up' if item.up else 'down'},{item.time * 1e6:.4f},{item.error * 1e3:.4f}\n")
