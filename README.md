@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 7812470 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Every whole-circuit and window testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads; the tree testbench alone is all schematic. None is from the model, which is not built yet. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit.
+The figures below were taken from the CI run of commit 4c89871 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Every whole-circuit and window testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads; the tree testbench alone is all schematic. None is from the model, which is not built yet. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -61,21 +61,21 @@ The figures below were taken from the CI run of commit 7812470 on 2026-12-22: `.
 
 The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet, and `signoff run signoff/onelac.toml` therefore ends in SIGNOFF OPEN. `signoff run signoff/window.toml` ends in SIGNOFF PASS, and both planted faults (two taps of the tree in the wrong order, caught by sine_low_missed; a via left out of the window layout, caught by LVS) are caught.
 
-The CI run took 599 s of wall time on 8 cores and 54.0 CPU-minutes (53.7 user and 0.3 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. The CPU time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores.
+The CI run took 579 s of wall time on 8 cores and 53.0 CPU-minutes (52.8 user and 0.2 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. The CPU time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores.
 
 | Testbench | Runs | CPU time of one run | Total |
 |---|---|---|---|
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 113 s (at most 136 s) | 1015 s |
-| ramp (16 mismatch samples) | 16 | 50 s (at most 80 s) | 800 s |
-| ripple | 6 | 81 s | 488 s |
-| sine_full | 1 | 217 s | 217 s |
-| select | 3 | 72 s | 215 s |
-| wake | 3 | 27 s | 81 s |
-| powerdown | 2 | 27 s | 54 s |
-| window | 3 | 12 s | 36 s |
-| tree | 3 | 10 s | 29 s |
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 113 s (at most 130 s) | 1015 s |
+| ramp (16 mismatch samples) | 16 | 50 s (at most 75 s) | 797 s |
+| ripple | 6 | 80 s | 482 s |
+| sine_full | 1 | 200 s | 200 s |
+| select | 3 | 73 s | 218 s |
+| wake | 3 | 27 s | 82 s |
+| powerdown | 2 | 28 s | 55 s |
+| window | 3 | 11 s | 34 s |
+| tree | 3 | 9 s | 27 s |
 | bias_startup | 3 | 5 s | 15 s |
-| planted tree fault (sine_half, lower half) | 2 | run side by side in 126 s of wall time | about 250 s |
+| planted tree fault (sine_half, lower half) | 2 | run side by side in 115 s of wall time | about 230 s |
 
 Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). One ramp run alone at tt with no mismatch (`signoff sim signoff/onelac.toml ramp --corner tt --samples 0`, outside CI, resumed once) took 51.7 CPU-seconds.
 
