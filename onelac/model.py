@@ -332,3 +332,51 @@ def merge(upper, lower, stop):
             merged.append((time, *state))
             last = state
     return merged
+
+
+def natural_spline(x, y, at):
+    """Natural cubic spline through (x, y), evaluated at the points at."""
+    x, y, at = np.asarray(x, float), np.asarray(y, float), np.asarray(at, float)
+    if len(x) < 3 or np.any(np.diff(x) <= 0):
+        raise ValueError("a spline needs three or more points in rising order")
+    h = np.diff(x)
+    slope = np.diff(y) / h
+
+    # solve for the second derivatives, zero at both ends
+    size = len(x) - 2
+    system = np.zeros((size, size))
+    rows = np.arange(size)
+    system[rows, rows] = 2 * (h[:-1] + h[1:])
+    system[rows[1:], rows[:-1]] = h[1:-1]
+    system[rows[:-1], rows[1:]] = h[1:-1]
+    curvature = np.concatenate([[0.0], np.linalg.solve(system, 6 * np.diff(slope)), [0.0]])
+
+    index = np.clip(np.searchsorted(x, at) - 1, 0, len(h) - 1)
+    left, right = at - x[index], x[index + 1] - at
+    width = h[index]
+    return (curvature[index] * right ** 3 / (6 * width) + curvature[index + 1] * left ** 3 / (6 * width)
+            + (y[index] / width - curvature[index] * width / 6) * right
+            + (y[index + 1] / width - curvature[index + 1] * width / 6) * left)
+
+
+def sinad_db(samples, frequency, rate):
+    """Sine-fit signal to noise and distortion of uniform samples over whole periods."""
+    samples = np.asarray(samples, float)
+    time = np.arange(len(samples)) / rate
+    basis = np.column_stack([np.sin(2 * np.pi * frequency * time), np.cos(2 * np.pi * frequency * time),
+                             np.ones(len(time))])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    residual = samples - basis @ fit
+    signal = (fit[0] ** 2 + fit[1] ** 2) / 2
+    noise = np.mean(residual ** 2)
+    return float(10 * np.log10(signal / noise)) if noise > 0 else math.inf
+
+
+def reconstruct(events, taps, start, stop, rate):
+    """Uniform samples of the spline through each level event, placed at its time stamp."""
+    points = [(event.stamp * PERIOD, taps[event.level]) for event in events if not event.wrap]
+    if len(points) < 3:
+        raise ValueError(f"{len(points)} events are too few to reconstruct")
+    times, levels = zip(*points)
+    at = start + np.arange(int(round((stop - start) * rate))) / rate
+    return natural_spline(times, levels, at)

@@ -1,0 +1,165 @@
+"""Event model against the transistors"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model, ngspice, raw
+from .events import EVENT_NODES, decode_events
+from .post import figure, progress
+
+BENCHES = ngspice.ROOT / "benches"
+RELEASE = 0.5e-6
+START = RELEASE + 10e-6
+TWO_TONE_STOP = 61.5e-6
+PARK = 0.29375
+RATES = [3.125, 6.25, 12.5, 25.0]
+SHIFT = 0.025
+SINE_PERIODS = 4
+
+
+def two_tone(time):
+    elapsed = np.clip(time - START, 0, 50e-6)
+    return PARK + 0.1 * np.sin(2 * np.pi * 7e3 * elapsed) + 0.09 * np.sin(2 * np.pi * 11e3 * elapsed)
+
+
+def full_scale_sine(time):
+    return PARK + 0.2 * np.sin(2 * np.pi * 1e3 * np.clip(time - START, 0, None))
+
+
+def fit(corner, vdd, taps, window):
+    """Model parameters from the block runs."""
+    tap = [taps[f"tap{j}"] for j in range(model.TAPS)]
+
+    # tree errors at three codes, the upper tree taking taps 1 to 32
+    tree_up = np.interp(range(model.TAPS), [1, 16, 32], [taps[f"tree_hi{code}"] - tap[code + 1] for code in (0, 15, 31)])
+    tree_dn = np.interp(range(model.TAPS), [0, 15, 31], [taps[f"tree_lo{code}"] - tap[code] for code in (0, 15, 31)])
+
+    # comparator trip points against the threshold they were given
+    comparator_up = np.interp(range(model.TAPS), [1, 16, 32],
+                              [window[f"trip_up_{place}"] - given for place, given in ((1, 0.1125), (2, 0.3), (3, 0.5))])
+    comparator_dn = np.interp(range(model.TAPS), [0, 15, 31],
+                              [window[f"trip_dn_{place}"] - given for place, given in ((1, 0.1), (2, 0.2875), (3, 0.4875))])
+
+    # delays from the crossing of each static trip point
+    trip_up, trip_dn = window["trip_up_2"], window["trip_dn_2"]
+    delay_up, delay_dn, recovery_up, recovery_dn = [], [], [], []
+    for index, rate in enumerate(RATES, 1):
+        name = str(index)
+        slope = rate * 1e3
+        rise = 12.5e-3 / slope
+        step_up = 3e-6 + rise + 1.5e-6
+        step_dn = step_up + 2e-6 + 2 * rise + 1.5e-6
+        delay_up.append(window[f"up_rise_{name}"] - (3e-6 + (trip_up - 0.29375) / slope))
+        delay_dn.append(window[f"dn_rise_{name}"] - (step_up + 2e-6 + (0.30625 - trip_dn) / slope))
+        recovery_up.append(window[f"up_back_{name}"] - step_up)
+        recovery_dn.append(window[f"dn_back_{name}"] - step_dn)
+
+    # supply coupling of each threshold, mid-scale
+    coupling_up = (window["trip_up_high"] - window["trip_up_low"]) / (2 * SHIFT)
+    coupling_dn = (window["trip_dn_high"] - window["trip_dn_low"]) / (2 * SHIFT)
+
+    return model.Parameters(
+        corner=corner, taps=tap,
+        offset_up=[float(value) for value in tree_up + comparator_up],
+        offset_dn=[float(value) for value in tree_dn + comparator_dn],
+        slopes=[rate * 1e3 for rate in RATES], delay_up=delay_up, delay_dn=delay_dn,
+        recovery_up=max(recovery_up), recovery_dn=max(recovery_dn),
+        coupling_up=coupling_up, coupling_dn=coupling_dn, vdda=vdd)
+
+
+def pair(reference, candidate):
+    """Align two event lists by level and direction, fewest unmatched; returns the matched pairs."""
+    rows, columns = len(reference), len(candidate)
+    same = [[(a.level, a.up) == (b.level, b.up) for b in candidate] for a in reference]
+    cost = np.zeros((rows + 1, columns + 1), dtype=int)
+    cost[:, 0], cost[0, :] = np.arange(rows + 1), np.arange(columns + 1)
+    for i in range(1, rows + 1):
+        for j in range(1, columns + 1):
+            cost[i, j] = min(cost[i - 1, j] + 1, cost[i, j - 1] + 1,
+                             cost[i - 1, j - 1] if same[i - 1][j - 1] else rows + columns)
+    pairs, i, j = [], rows, columns
+    while i and j:
+        if same[i - 1][j - 1] and cost[i, j] == cost[i - 1, j - 1]:
+            pairs.append((reference[i - 1], candidate[j - 1]))
+            i, j = i - 1, j - 1
+        elif cost[i, j] == cost[i - 1, j] + 1:
+            i -= 1
+        else:
+            j -= 1
+    return pairs[::-1]
+
+
+def compare(transistor, predicted):
+    """Count error and worst time-stamp difference, in timer periods, of two event lists."""
+    transistor = [event for event in transistor if not event.wrap]
+    predicted = [event for event in predicted if not event.wrap]
+    pairs = pair(transistor, predicted)
+    if not pairs:
+        raise ValueError("no model event matches a transistor event")
+    unmatched = len(transistor) + len(predicted) - 2 * len(pairs)
+    return abs(len(transistor) - len(predicted)), max(abs(a.stamp - b.stamp) for a, b in pairs), unmatched
+
+
+def sndr(params):
+    """Model events of the 1 kHz full-scale sine, reconstructed and fitted over whole periods."""
+    stop = START + (SINE_PERIODS + 1.5) * 1e-3
+    run = model.simulate(full_scale_sine, params, stop, step=5e-9)
+    progress(f"model: {len(run.events)} events of the 1 kHz sine")
+
+    # skip the first half period; the time stamps count from the reset's release
+    if len(run.events) < 3:
+        raise ValueError(f"the model gave {len(run.events)} events of the 1 kHz sine")
+    offset = run.events[0].time - run.events[0].stamp * model.PERIOD
+    first = START + 0.5e-3 - offset
+    samples = model.reconstruct(run.events, params.taps, first, first + SINE_PERIODS * 1e-3, 1e6)
+    return model.sinad_db(samples, 1e3, 1e6)
+
+
+def main():
+    try:
+        folder = Path(ngspice.environment("SIGNOFF_DIR"))
+        corner = ngspice.environment("SIGNOFF_CORNER")
+        vdd = float(ngspice.environment("SIGNOFF_VDD"))
+        ngspice.write_spiceinit(folder, xspice=True)
+
+        # run the blocks and fit the model
+        progress(f"model: block runs at {corner}")
+        taps = ngspice.figures(ngspice.run(folder, "model_taps", ngspice.compose(BENCHES / "model_taps.sp")))
+        window = ngspice.figures(ngspice.run(folder, "model_window", ngspice.compose(BENCHES / "model_window.sp")))
+        fit(corner, vdd, taps, window).save(folder / "model_parameters.json")
+        params = model.Parameters.load(folder / "model_parameters.json")
+
+        # run the transistors and the model on the two-tone input
+        progress("model: two-tone input on the whole circuit")
+        ngspice.run(folder, "model_twotone", ngspice.compose(BENCHES / "model_twotone.sp"))
+        t, vectors = raw.read(folder / "model_twotone.raw", ["src"] + EVENT_NODES)
+        transistor, _ = decode_events(t, vectors)
+        predicted = model.simulate(two_tone, params, TWO_TONE_STOP,
+                                   pd=((0.0, 1), (RELEASE + 0.5e-9, 0)), rst_n=((0.0, 0), (200.5e-9, 1))).events
+        count_error, stamp_error, unmatched = compare(transistor, predicted)
+        progress(f"model: {len(transistor)} transistor events, {len(predicted)} model events, {unmatched} unmatched")
+        db = sndr(params)
+    except (ngspice.RunError, model.ParameterError, raw.RawError, ValueError, KeyError, OSError) as error:
+        print(f"onelac.modelbench: error: {error}", file=sys.stderr)
+        return 1
+
+    figure("count_error", count_error)
+    figure("timestamp_error_periods", stamp_error)
+    figure("sndr_db", db)
+    figure("transistor_events", len(transistor))
+    figure("model_events", len(predicted))
+    figure("tap_error_mv", max(abs(value - (model.T0 + j * model.LSB)) for j, value in enumerate(params.taps)) * 1e3)
+    figure("offset_up_mv", params.offset_up[16] * 1e3)
+    figure("offset_dn_mv", params.offset_dn[15] * 1e3)
+    figure("delay_up_ns", float(params.delay("up", 12.5e3)) * 1e9)
+    figure("delay_dn_ns", float(params.delay("dn", 12.5e3)) * 1e9)
+    figure("recovery_ns", max(params.recovery_up, params.recovery_dn) * 1e9)
+    figure("coupling_up_mv_per_v", params.coupling_up * 1e3)
+    figure("coupling_dn_mv_per_v", params.coupling_dn * 1e3)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
