@@ -37,15 +37,19 @@ op
 let k = 0
 while k < 32
   let tap = v(xdut.tap{$&k})
-  echo "tap$&k = $&tap"
+  let tap$&k = tap
+  print tap$&k
   let k = k + 1
 end
 let tap = v(vrefh)
-echo "tap32 = $&tap"
+let tap32 = tap
+print tap32
 let hi = v(xdut.vth_hi)
 let lo = v(xdut.vth_lo)
-echo "tree_hi0 = $&hi"
-echo "tree_lo0 = $&lo"
+let tree_hi0 = hi
+print tree_hi0
+let tree_lo0 = lo
+print tree_lo0
 
 * both trees on code 15, then on code 31
 alter vshi0 dc = 1.2
@@ -59,14 +63,18 @@ alter vslo3 dc = 1.2
 op
 let hi = v(xdut.vth_hi)
 let lo = v(xdut.vth_lo)
-echo "tree_hi15 = $&hi"
-echo "tree_lo15 = $&lo"
+let tree_hi15 = hi
+print tree_hi15
+let tree_lo15 = lo
+print tree_lo15
 alter vshi4 dc = 1.2
 alter vslo4 dc = 1.2
 op
 let hi = v(xdut.vth_hi)
 let lo = v(xdut.vth_lo)
-echo "tree_hi31 = $&hi"
-echo "tree_lo31 = $&lo"
+let tree_hi31 = hi
+print tree_hi31
+let tree_lo31 = lo
+print tree_lo31
 .endc
 .end

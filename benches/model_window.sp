@@ -46,26 +46,28 @@ foreach place 1 2 3
   if $place = 1
     alterparam vhi=0.1125
     alterparam vlo=0.1
-    set first = 0.08
+    set first = 0.093
   end
   if $place = 2
     alterparam vhi=0.3
     alterparam vlo=0.2875
-    set first = 0.265
+    set first = 0.28
   end
   if $place = 3
     alterparam vhi=0.5
     alterparam vlo=0.4875
-    set first = 0.465
+    set first = 0.48
   end
   reset
-  let last = $first + 0.055
+  let last = $first + 0.027
   dc vinput $first $&last 0.05m
   let half = 0.5 * v(vdda)[0]
   meas dc trip_up find v(vin) when v(up)=half rise=1
   meas dc trip_dn find v(vin) when v(dn)=half fall=1
-  echo "trip_up_$place = $&trip_up"
-  echo "trip_dn_$place = $&trip_dn"
+  let trip_up_$place = trip_up
+  print trip_up_$place
+  let trip_dn_$place = trip_dn
+  print trip_dn_$place
 end
 
 * static thresholds mid-scale with vdda 25 mV high, then low
@@ -73,20 +75,24 @@ alterparam vhi=0.3
 alterparam vlo=0.2875
 alterparam dvdd=0.025
   reset
-  dc vinput 0.265 0.32 0.05m
+  dc vinput 0.28 0.307 0.05m
   let half = 0.5 * v(vdda)[0]
   meas dc trip_up find v(vin) when v(up)=half rise=1
   meas dc trip_dn find v(vin) when v(dn)=half fall=1
-echo "trip_up_high = $&trip_up"
-echo "trip_dn_high = $&trip_dn"
+let trip_up_high = trip_up
+print trip_up_high
+let trip_dn_high = trip_dn
+print trip_dn_high
 alterparam dvdd=-0.025
   reset
-  dc vinput 0.265 0.32 0.05m
+  dc vinput 0.28 0.307 0.05m
   let half = 0.5 * v(vdda)[0]
   meas dc trip_up find v(vin) when v(up)=half rise=1
   meas dc trip_dn find v(vin) when v(dn)=half fall=1
-echo "trip_up_low = $&trip_up"
-echo "trip_dn_low = $&trip_dn"
+let trip_up_low = trip_up
+print trip_up_low
+let trip_dn_low = trip_dn
+print trip_dn_low
 alterparam dvdd=0
 
 * delays at each slope, in mV/us, and recovery after each threshold step
@@ -115,10 +121,14 @@ foreach index 1 2 3 4
   meas tran up_back when v(up)=half fall=1 from=3u
   meas tran dn_rise when v(dn)=half rise=1 from=3u
   meas tran dn_back when v(dn)=half fall=1 from=3u
-  echo "up_rise_$index = $&up_rise"
-  echo "up_back_$index = $&up_back"
-  echo "dn_rise_$index = $&dn_rise"
-  echo "dn_back_$index = $&dn_back"
+  let up_rise_$index = up_rise
+  print up_rise_$index
+  let up_back_$index = up_back
+  print up_back_$index
+  let dn_rise_$index = dn_rise
+  print dn_rise_$index
+  let dn_back_$index = dn_back
+  print dn_back_$index
 end
 .endc
 .end

@@ -372,9 +372,9 @@ def sinad_db(samples, frequency, rate):
     return float(10 * np.log10(signal / noise)) if noise > 0 else math.inf
 
 
-def reconstruct(events, taps, start, stop, rate):
-    """Uniform samples of the spline through each level event, placed at its time stamp."""
-    points = [(event.stamp * PERIOD, taps[event.level]) for event in events if not event.wrap]
+def reconstruct(events, start, stop, rate):
+    """Uniform samples of the spline through the nominal level of each event, placed at its time stamp."""
+    points = [(event.stamp * PERIOD, T0 + event.level * LSB) for event in events if not event.wrap]
     if len(points) < 3:
         raise ValueError(f"{len(points)} events are too few to reconstruct")
     times, levels = zip(*points)

@@ -113,7 +113,7 @@ def sndr(params):
         raise ValueError(f"the model gave {len(run.events)} events of the 1 kHz sine")
     offset = run.events[0].time - run.events[0].stamp * model.PERIOD
     first = START + 0.5e-3 - offset
-    samples = model.reconstruct(run.events, params.taps, first, first + SINE_PERIODS * 1e-3, 1e6)
+    samples = model.reconstruct(run.events, first, first + SINE_PERIODS * 1e-3, 1e6)
     return model.sinad_db(samples, 1e3, 1e6)
 
 
