@@ -102,7 +102,7 @@ def compare(transistor, predicted):
     return abs(len(transistor) - len(predicted)), max(abs(a.stamp - b.stamp) for a, b in pairs), unmatched
 
 
-def sndr(params):
+def sndr(params, samples=False):
     """Model events of the 1 kHz full-scale sine, reconstructed and fitted over whole periods."""
     stop = START + (SINE_PERIODS + 1.5) * 1e-3
     run = model.simulate(full_scale_sine, params, stop, step=5e-9)
@@ -113,8 +113,9 @@ def sndr(params):
         raise ValueError(f"the model gave {len(run.events)} events of the 1 kHz sine")
     offset = run.events[0].time - run.events[0].stamp * model.PERIOD
     first = START + 0.5e-3 - offset
-    samples = model.reconstruct(run.events, first, first + SINE_PERIODS * 1e-3, 1e6)
-    return model.sinad_db(samples, 1e3, 1e6)
+    uniform = model.reconstruct(run.events, first, first + SINE_PERIODS * 1e-3, 1e6)
+    db = model.sinad_db(uniform, 1e3, 1e6)
+    return (db, uniform) if samples else db
 
 
 def main():

@@ -1,12 +1,12 @@
 """Threshold ramp run by ngspice, resumed where a run stops short"""
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 from . import raw, stimulus
+from .ngspice import RunError, environment, write_spiceinit
 from .post import figure, progress
 from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds, write_table
 
@@ -18,20 +18,7 @@ START = 3e-6
 # place with the same step; the last is the 10 ns step with the default trtol,
 # with which no run has stopped short.
 ATTEMPTS = [("100n", 20), ("70n", 20), ("50n", 20), ("35n", 20), ("25n", 20), ("10n", 7)]
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/(\S+?)"?\s*$')
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RunError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def deck_text(stimulus_file, stop, step, trtol):
@@ -107,9 +94,7 @@ def measure(folder):
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        lines = SPICEINIT + [f"osdi {osdi / name}.osdi" for name in MODELS]
-        folder.joinpath(".spiceinit").write_text("\n".join(lines) + "\n")
+        write_spiceinit(folder)
         found, resumed, spurious = measure(folder)
     except (RunError, ValueError, OSError) as error:
         print(f"onelac.rampbench: error: {error}", file=sys.stderr)
