@@ -13,7 +13,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 
 STIMULUS := build/benches/ramp_stimulus.inc
 
-.PHONY: all netlists cosim stimulus layout layout-png demo test pytest signoff mismatch crossings clean
+.PHONY: all netlists cosim stimulus layout layout-png flow demo test pytest signoff mismatch crossings clean
 
 all: netlists cosim stimulus layout
 
@@ -56,6 +56,10 @@ $(COSIM): rtl/onelac_ctrl.sv rtl/onelac_cosim.sv
 	cd build/cosim && env -u CXXFLAGS -u CPPFLAGS -u CFLAGS ngspice vlnggen -- -j 2 --top-module onelac_cosim \
 	    ../../rtl/onelac_ctrl.sv ../../rtl/onelac_cosim.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# Take the control logic through the stock OpenROAD flow into build/flow
+flow:
+	env -u SIGNOFF_DIR $(PYTHON) -m onelac.flow
 
 # Run the full-scale sine at the typical corner and write the event table and a plot
 demo: all
