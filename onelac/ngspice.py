@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "spice" / "onelac_analog.spice"
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-# ngspice cuts trtol to 1 in any deck with XSPICE devices; signoff/onelac.toml restores it
-XSPICE_INIT = ["set xtrtol=7"]
+# ngspice cuts trtol to 1 in any deck with XSPICE devices; set as signoff/onelac.toml sets it
+XSPICE_INIT = ["set xtrtol=20"]
 MODELS = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 INCLUDE = re.compile(r'^\.include\s+"?(\S+?)"?\s*$', re.IGNORECASE)
 # failures that ngspice reports only in its log
