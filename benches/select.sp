@@ -15,33 +15,33 @@ vpd pd_src 0 pwl(0 {vddd} 0.2u {vddd} 0.201u 0)
 xbpd pd pd_src vddd 0 sg13g2_buf_1
 
 * Steps of k, one level each, with the input parked half an LSB from the new
-* threshold. The selects and the input move 1.2 us before each edge.
-*   edge (us)   3.5    5.7    7.9    10.1   12.3   14.5   16.7   18.9   21.1
+* threshold. The selects and the input move 0.8 us before each edge.
+*   edge (us)   3.5    4.9    6.3    7.7    9.1    10.5   11.9   13.3   14.7
 *   k           15-16  16-15  16-17  17-16  30-31  31-30  1-2    2-1    0-1
 *   vin at T()  16.5   14.5   17.5   15.5   31.5   29.5   2.5    0.5    1.5
 
 * selects sel_hi = k and sel_lo = max(k-1, 0) through kit buffers on vddd
-vshi0 shi0_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 5.7u 0 5.701u {vddd} 6.7u {vddd} 6.701u 0 7.9u 0
-+ 7.901u {vddd} 10.1u {vddd} 10.101u 0 12.3u 0 12.301u {vddd} 14.5u {vddd} 14.501u 0 15.5u 0
-+ 15.501u {vddd} 16.7u {vddd} 16.701u 0 18.9u 0 18.901u {vddd} 19.9u {vddd} 19.901u 0 21.1u 0
-+ 21.101u {vddd})
-vshi1 shi1_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 5.7u 0 5.701u {vddd} 6.7u {vddd} 6.701u 0 11.1u 0
-+ 11.101u {vddd} 15.5u {vddd} 15.501u 0 16.7u 0 16.701u {vddd} 18.9u {vddd} 18.901u 0)
-vshi2 shi2_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 5.7u 0 5.701u {vddd} 6.7u {vddd} 6.701u 0 11.1u 0
-+ 11.101u {vddd} 15.5u {vddd} 15.501u 0)
-vshi3 shi3_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 5.7u 0 5.701u {vddd} 6.7u {vddd} 6.701u 0 11.1u 0
-+ 11.101u {vddd} 15.5u {vddd} 15.501u 0)
-vshi4 shi4_src 0 pwl(0 0 3.5u 0 3.501u {vddd} 5.7u {vddd} 5.701u 0 6.7u 0 6.701u {vddd} 15.5u {vddd}
-+ 15.501u 0)
-vslo0 slo0_src 0 pwl(0 0 3.5u 0 3.501u {vddd} 5.7u {vddd} 5.701u 0 6.7u 0 6.701u {vddd} 7.9u {vddd}
-+ 7.901u 0 10.1u 0 10.101u {vddd} 12.3u {vddd} 12.301u 0 14.5u 0 14.501u {vddd} 15.5u {vddd}
-+ 15.501u 0 16.7u 0 16.701u {vddd} 18.9u {vddd} 18.901u 0)
-vslo1 slo1_src 0 pwl(0 {vddd} 7.9u {vddd} 7.901u 0 10.1u 0 10.101u {vddd} 11.1u {vddd} 11.101u 0
-+ 12.3u 0 12.301u {vddd} 14.5u {vddd} 14.501u 0)
-vslo2 slo2_src 0 pwl(0 {vddd} 7.9u {vddd} 7.901u 0 10.1u 0 10.101u {vddd} 15.5u {vddd} 15.501u 0)
-vslo3 slo3_src 0 pwl(0 {vddd} 7.9u {vddd} 7.901u 0 10.1u 0 10.101u {vddd} 15.5u {vddd} 15.501u 0)
-vslo4 slo4_src 0 pwl(0 0 7.9u 0 7.901u {vddd} 10.1u {vddd} 10.101u 0 11.1u 0 11.101u {vddd}
-+ 15.5u {vddd} 15.501u 0)
+vshi0 shi0_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 4.9u 0 4.901u {vddd} 5.5u {vddd} 5.501u 0 6.3u 0
++ 6.301u {vddd} 7.7u {vddd} 7.701u 0 9.1u 0 9.101u {vddd} 10.5u {vddd} 10.501u 0 11.1u 0 11.101u
++ {vddd} 11.9u {vddd} 11.901u 0 13.3u 0 13.301u {vddd} 13.9u {vddd} 13.901u 0 14.7u 0 14.701u
++ {vddd})
+vshi1 shi1_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 4.9u 0 4.901u {vddd} 5.5u {vddd} 5.501u 0 8.3u 0
++ 8.301u {vddd} 11.1u {vddd} 11.101u 0 11.9u 0 11.901u {vddd} 13.3u {vddd} 13.301u 0)
+vshi2 shi2_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 4.9u 0 4.901u {vddd} 5.5u {vddd} 5.501u 0 8.3u 0
++ 8.301u {vddd} 11.1u {vddd} 11.101u 0)
+vshi3 shi3_src 0 pwl(0 {vddd} 3.5u {vddd} 3.501u 0 4.9u 0 4.901u {vddd} 5.5u {vddd} 5.501u 0 8.3u 0
++ 8.301u {vddd} 11.1u {vddd} 11.101u 0)
+vshi4 shi4_src 0 pwl(0 0 3.5u 0 3.501u {vddd} 4.9u {vddd} 4.901u 0 5.5u 0 5.501u {vddd} 11.1u {vddd}
++ 11.101u 0)
+vslo0 slo0_src 0 pwl(0 0 3.5u 0 3.501u {vddd} 4.9u {vddd} 4.901u 0 5.5u 0 5.501u {vddd} 6.3u {vddd}
++ 6.301u 0 7.7u 0 7.701u {vddd} 9.1u {vddd} 9.101u 0 10.5u 0 10.501u {vddd} 11.1u {vddd} 11.101u 0
++ 11.9u 0 11.901u {vddd} 13.3u {vddd} 13.301u 0)
+vslo1 slo1_src 0 pwl(0 {vddd} 6.3u {vddd} 6.301u 0 7.7u 0 7.701u {vddd} 8.3u {vddd} 8.301u 0 9.1u 0
++ 9.101u {vddd} 10.5u {vddd} 10.501u 0)
+vslo2 slo2_src 0 pwl(0 {vddd} 6.3u {vddd} 6.301u 0 7.7u 0 7.701u {vddd} 11.1u {vddd} 11.101u 0)
+vslo3 slo3_src 0 pwl(0 {vddd} 6.3u {vddd} 6.301u 0 7.7u 0 7.701u {vddd} 11.1u {vddd} 11.101u 0)
+vslo4 slo4_src 0 pwl(0 0 6.3u 0 6.301u {vddd} 7.7u {vddd} 7.701u 0 8.3u 0 8.301u {vddd} 11.1u {vddd}
++ 11.101u 0)
 xbhi0 shi0 shi0_src vddd 0 sg13g2_buf_1
 xbhi1 shi1 shi1_src vddd 0 sg13g2_buf_1
 xbhi2 shi2 shi2_src vddd 0 sg13g2_buf_1
@@ -54,9 +54,9 @@ xblo3 slo3 slo3_src vddd 0 sg13g2_buf_1
 xblo4 slo4 slo4_src vddd 0 sg13g2_buf_1
 
 * input through 1 kOhm
-vsrc src 0 pwl(0 0.30625 4.5u 0.30625 4.51u 0.28125 6.7u 0.28125 6.71u 0.31875 8.9u 0.31875
-+ 8.91u 0.29375 11.1u 0.29375 11.11u 0.49375 13.3u 0.49375 13.31u 0.46875 15.5u 0.46875
-+ 15.51u 0.13125 17.7u 0.13125 17.71u 0.10625 19.9u 0.10625 19.91u 0.11875)
+vsrc src 0 pwl(0 0.30625 4.1u 0.30625 4.11u 0.28125 5.5u 0.28125 5.51u 0.31875 6.9u 0.31875 6.91u
++ 0.29375 8.3u 0.29375 8.31u 0.49375 9.7u 0.49375 9.71u 0.46875 11.1u 0.46875 11.11u 0.13125 12.5u
++ 0.13125 12.51u 0.10625 13.9u 0.10625 13.91u 0.11875)
 rin src vin 1k
 
 * comparator outputs into kit buffers, which stand for the synchroniser inputs
@@ -68,12 +68,12 @@ xdut vin vrefh vrefl pd shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn 
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vin) v(up) v(dn) v(shi0) v(slo0)
-tran 1n 22.2u 0 5n
+tran 1n 15.4u 0 5n
 let half = 0.5 * v(vdda)[0]
 let halfd = 0.5 * v(vddd)[0]
 
 * source edge of each step, its direction (1 up) and whether sel_lo moves
-compose edges values 3.5u 5.7u 7.9u 10.1u 12.3u 14.5u 16.7u 18.9u 21.1u
+compose edges values 3.5u 4.9u 6.3u 7.7u 9.1u 10.5u 11.9u 13.3u 14.7u
 compose rising values 1 0 1 0 1 0 1 0 1
 compose lower values 1 1 1 1 1 1 1 1 0
 
@@ -85,7 +85,7 @@ let index = 0
 foreach name settle_15_16_ns settle_16_15_ns settle_16_17_ns settle_17_16_ns settle_30_31_ns settle_31_30_ns settle_1_2_ns settle_2_1_ns settle_0_1_ns
   let start = edges[index]
   let before = start - 5n
-  let stop = start + 1u
+  let stop = start + 0.6u
 
   * take the edge where the first select pin crosses vddd/2
   let tedge = -1

@@ -101,3 +101,48 @@ The second transient of the powerdown testbench, for the cold start, stopped wit
 Cause: not established for the parameter. ``reset`` also clears the save list.
 
 Fix: the cold run moves the release and the request past its end with plain numbers, and the save line is repeated after the reset.
+
+Reconstruction on the simulated tap voltages
+--------------------------------------------
+
+The SNDR figure of the model fell from 56 to 52 dB at fast_hot, and by less elsewhere, once it was computed as a host would compute it.
+
+Cause: the reconstruction placed each event at the tap voltage that the block run had measured, which a host cannot know. The tap errors of up to 0.9 mV at fast_hot were then missing from the error.
+
+Fix: onelac/model.py reconstructs on the nominal levels T(j) = 0.1 V + j x 12.5 mV, so that tap errors and comparator offsets both count.
+
+A comparator slower than the blanking steps twice
+-------------------------------------------------
+
+A model test with a 300 ns comparator delay gave one step more than the sine crossed.
+
+Cause: the recovery delay had been set equal to the crossing delay. After a step, the synchroniser samples the comparator 250 ns later, at the end of the blanking, and a comparator that is still high then takes a second step. The model reproduces what the logic would do.
+
+Fix: none in the design, whose recovery (window_recovery, at most 160 ns) and select settling (select_settle, at most 200 ns) rows hold it inside the blanking. The model takes its recovery delay from its own block run, and the test sets it apart from the crossing delay.
+
+Select testbench on the rig's drive
+-----------------------------------
+
+To save CI time, the select testbench was tried with its selects driven through 2 kOhm, as in the rig, and a 10 ns maximum step. The run at slow_cold stopped with "timestep too small" at 6.9 us, and at tt the worst settling moved from 104 to 127 ns.
+
+Cause: the step is the one met on the ramp (see above). The 2 kOhm drive gives the tree's select inputs slower edges than the kit buffers do, and the settling is measured from the select input.
+
+Fix: none. The select testbench keeps its kit buffers and its 5 ns step.
+
+Root clock buffer over the fanout limit
+---------------------------------------
+
+With CTS_BUF_DISTANCE = 100, the flow's root clock buffer drove all 16 leaf buffers, against the Liberty fanout limit of 8. The judged figures did not show it.
+
+Cause: on the 135 um core every segment of the clock tree is shorter than the buffer distance, so the tree builder placed no buffer along it.
+
+Fix: CTS_BUF_DISTANCE = 50, which gives 21 clock buffers and no fanout violation. The flow script also prints the flow's electrical violations, so that such a case shows.
+
+Logic testbench file reading
+----------------------------
+
+The first logic testbench crashed vvp (segmentation fault) on any case file with two comment lines in a row, and in Verilator every line read as garbled.
+
+Cause: a variable declared inside a ``while`` body that ``continue`` skipped twice, for vvp. Verilator's ``$sscanf`` returns -1 whenever the format ends in ``%s``.
+
+Fix: the variable is declared at function scope, and the testbench splits each line into words and checks their digits itself, which behaves the same in Icarus and Verilator.

@@ -32,9 +32,9 @@ def fit(corner, vdd, taps, window):
     """Model parameters from the block runs."""
     tap = [taps[f"tap{j}"] for j in range(model.TAPS)]
 
-    # tree errors at three codes, the upper tree taking taps 1 to 32
-    tree_up = np.interp(range(model.TAPS), [1, 16, 32], [taps[f"tree_hi{code}"] - tap[code + 1] for code in (0, 15, 31)])
-    tree_dn = np.interp(range(model.TAPS), [0, 15, 31], [taps[f"tree_lo{code}"] - tap[code] for code in (0, 15, 31)])
+    # each tree's output against the tap it selects, the upper tree passing T(k+1)
+    tree_up = [0.0] + [taps[f"tree_hi{code}"] - tap[code + 1] for code in range(32)]
+    tree_dn = [taps[f"tree_lo{code}"] - tap[code] for code in range(32)] + [0.0]
 
     # comparator trip points against the threshold they were given
     comparator_up = np.interp(range(model.TAPS), [1, 16, 32],
@@ -62,8 +62,8 @@ def fit(corner, vdd, taps, window):
 
     return model.Parameters(
         corner=corner, taps=tap,
-        offset_up=[float(value) for value in tree_up + comparator_up],
-        offset_dn=[float(value) for value in tree_dn + comparator_dn],
+        offset_up=[float(value) for value in np.add(tree_up, comparator_up)],
+        offset_dn=[float(value) for value in np.add(tree_dn, comparator_dn)],
         slopes=[rate * 1e3 for rate in RATES], delay_up=delay_up, delay_dn=delay_dn,
         recovery_up=max(recovery_up), recovery_dn=max(recovery_dn),
         coupling_up=coupling_up, coupling_dn=coupling_dn, vdda=vdd)
@@ -127,7 +127,7 @@ def main():
 
         # run the blocks and fit the model
         progress(f"model: block runs at {corner}")
-        taps = ngspice.figures(ngspice.run(folder, "model_taps", ngspice.compose(BENCHES / "model_taps.sp")))
+        taps = ngspice.figures(ngspice.run(folder, "taps", ngspice.compose(BENCHES / "taps.sp")))
         window = ngspice.figures(ngspice.run(folder, "model_window", ngspice.compose(BENCHES / "model_window.sp")))
         fit(corner, vdd, taps, window).save(folder / "model_parameters.json")
         params = model.Parameters.load(folder / "model_parameters.json")
