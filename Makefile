@@ -82,6 +82,13 @@ crossings: all
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
 
+# Datasheet plots: threshold error from the mismatch table, and the model's
+# spectrum from the tt parameters of the last signoff run
+MODEL_PARAMETERS ?= build/signoff/onelac/spec/model/tt/model_parameters.json
+plots:
+	$(PYTHON) -m onelac.plots thresholds results/mismatch_thresholds.csv --out doc/threshold_error.png
+	$(PYTHON) -m onelac.plots spectrum $(MODEL_PARAMETERS) --out doc/model_spectrum.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

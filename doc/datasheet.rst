@@ -59,7 +59,7 @@ vrefh                             0.5             V      source of 200 Ohm or le
 vrefl                             0.1             V      source of 200 Ohm or less
 Input range               0.1             0.5     V      beyond it, k clamps at 0 or 31
 Input source resistance           1       @@rsource_max@@       kOhm   see Input source
-Clock                             8               MHz    the blanking and wake times scale with it
+Clock                             8               MHz    see Timing
 Input slope, tracked                      25      mV/us  one LSB every four cycles
 ========================= ======= ======= ======= ====== =================================================
 
@@ -70,21 +70,230 @@ Electrical characteristics
 
 Unless a row says otherwise, Min and Max are the extreme values over the three corners and Typ is tt.
 
-@@electrical@@
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 8 30
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Levels
+     -
+     -
+     - 32
+     -
+     -
+     - design
+   * - LSB
+     - vrefh - vrefl = 0.4 V
+     -
+     - 12.5
+     -
+     - mV
+     - design
+   * - Threshold error, worst of the 62 thresholds of a sample
+     - slow ramp (3.125 mV/us), untrimmed, with mismatch
+     -
+     - 1.21 (mean)
+     - 2.49
+     - mV
+     - `make mismatch`, 64 samples at tt and 16 at each extreme, extracted
+   * - Tap voltage against ideal, worst tap
+     - references through 200 Ohm
+     - 0.44
+     - 0.47
+     - 0.91
+     - mV
+     - taps testbench, CI run, schematic
+   * - Tree output against the selected tap
+     - DC, every code of both trees
+     -
+     -
+     - @@tree_error@@
+     - uV
+     - taps testbench, CI run, schematic
+   * - Static threshold against the tap, upper comparator
+     - mid-scale (T(16)), tree included
+     - -0.09
+     - -0.09
+     - -0.07
+     - mV
+     - model testbench, CI run, extracted
+   * - Static threshold against the tap, lower comparator
+     - mid-scale (T(15)), tree included
+     - 0.08
+     - 0.11
+     - 0.33
+     - mV
+     - model testbench, CI run, extracted
+   * - Threshold shift with vdda, magnitude
+     - mid-scale, vdda +-25 mV, either comparator
+     - 0.01
+     - 0.39
+     - 0.39
+     - mV/V
+     - model testbench, CI run, extracted
+   * - Comparator delay, upper
+     - 12.57 mV/us through T(16)
+     - 117
+     - 145
+     - 168
+     - ns
+     - window testbench, CI run, extracted
+   * - Comparator delay, lower
+     - 12.57 mV/us through T(15)
+     - 91
+     - 103
+     - 124
+     - ns
+     - window testbench, CI run, extracted
+   * - Comparator recovery
+     - threshold steps one LSB away
+     - 97
+     - 111
+     - 129
+     - ns
+     - window testbench, CI run, extracted
+   * - Select edge to both outputs correct
+     - worst of nine one-level steps
+     - 104
+     - 123
+     - 160
+     - ns
+     - select testbench, CI run, extracted
+   * - Input-referred noise, upper comparator
+     - 1 Hz to 1/(2 x delay), 1 kOhm source
+     - 85
+     - 94
+     - 117
+     - uV rms
+     - `make noise`, extracted, estimate
+   * - Input-referred noise, lower comparator
+     - as above
+     - 165
+     - 173
+     - 236
+     - uV rms
+     - `make noise`, extracted, estimate
+   * - Active power, vdda plus vrefh
+     - full-scale 10 kHz sine, one period
+     -
+     - 24.0
+     -
+     - uW
+     - sine_full testbench at tt only, CI run, extracted
+   * - Window and bias supply current
+     - active, input parked
+     - 12.1
+     - 18.3
+     - 32.3
+     - uA
+     - window testbench, CI run, extracted
+   * - Power-down current, vdda plus both references
+     - pd asserted after a run
+     -
+     -
+     - 0.105
+     - uA
+     - powerdown testbench at fast_hot (1.26 V, 100 C) only, CI run, extracted
+   * - Bias start-up to within 2%
+     - from zero current
+     - 0.05
+     - 0.13
+     - 0.15
+     - us
+     - bias_startup testbench, CI run, schematic
+
+At fast_hot the power-down current splits into 71 nA from vdda, 31 nA from vrefh and 3 nA from vrefl (the powerdown testbench prints each path). The window and bias current rises with the bias generator's current, which follows the rppd resistor of the beta multiplier over the corners (0.85, 1.10 and 1.60 uA into the window mirror at slow_cold, tt and fast_hot).
+
+.. image:: threshold_error.png
+   :alt: Threshold error against level over the mismatch run
+
+The plot gives the mean and sigma of each threshold's error over the mismatch run (results/mismatch_thresholds.csv, from `make mismatch` at commit dbb5c96, extracted core), and `make plots` draws it. The up thresholds sit about 0.8 mV high and the down thresholds near zero at tt, because each comparator fires one delay after its crossing on the 3.125 mV/us ramp. The fast_hot thresholds sit about 0.5 mV higher at mid-scale, where the string's taps are highest against the 200 Ohm references.
 
 Timing
 ------
 
-@@timing@@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 8 8 8 8 30
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Crossing to ev_valid
+     - full-scale 10 kHz sine, worst event of a half period
+     -
+     - 0.53
+     - 0.57
+     - us
+     - sine_half testbench, CI run, extracted
+   * - Crossing to ev_valid, with mismatch
+     - as above, four samples at tt
+     -
+     -
+     - 0.68
+     - us
+     - sine_half testbench, CI run, extracted
+   * - Steps of k
+     - one step, then 3 cycles blanked
+     -
+     -
+     - 1 per 500
+     - ns
+     - design (logic)
+   * - Input slope tracked without lag
+     -
+     -
+     -
+     - 25
+     - mV/us
+     - design (logic)
+   * - pd released to armed
+     - 8 MHz clock
+     -
+     - 6.07
+     -
+     - us
+     - powerdown testbench, CI run
+   * - pd released to the first correct event
+     - input falling 0.5 LSB/us from above level 24
+     - 7.32
+     - 7.45
+     - 7.45
+     - us
+     - wake testbench, CI run, extracted
+   * - Time stamp resolution
+     -
+     -
+     - 125
+     -
+     - ns
+     - design (logic)
+   * - Time stamp wrap
+     -
+     -
+     - 8.192
+     -
+     - ms
+     - design (logic)
 
 The latency of an event depends on where the crossing falls in the clock period. The comparator fires one delay after the crossing, the first synchroniser stage samples its output at the next rising edge, and the event is registered two edges later, so an event leaves the logic between the comparator delay plus 2 cycles and the delay plus 3 cycles after the crossing. The time stamp is the counter's value at the step, so the host should subtract the typical latency from it to place the crossing.
 
-After every step the logic ignores both comparators for 3 cycles (375 ns), so k can change at most once every 500 ns. That is twice the fastest slope of the full-scale 10 kHz sine. An input that moves faster falls behind and catches up one step every 500 ns, with each event stamped late.
+After every step the logic ignores both comparators for 3 cycles (375 ns), so k can change at most once every 500 ns. The synchroniser samples the comparators 250 ns after the select edge, which the select settling (at most 160 ns over the corners) must fit in, so do not run the clock faster than 8 MHz. That is twice the fastest slope of the full-scale 10 kHz sine. An input that moves faster falls behind and catches up one step every 500 ns, with each event stamped late.
 
 Power-down and wake-up
 ----------------------
 
-With pd asserted the bias generator, both comparators, the string and the select buffers are off, and both comparator outputs are held low. After pd falls, the logic waits 20 cycles for the bias to settle, finds the input's level by a 5-step binary search on the upper comparator (4 cycles a step), and then waits until both synchronised comparator outputs stay low for three unblanked cycles. armed then rises, 48 cycles (6.0 us) after pd falls. An input that moved during the search gives no catch-up event. The search does not report the level it loads. Read it from the first event, or from the co-simulation wrapper's sel_hi while armed rises.
+With pd asserted the bias generator, both comparators, the string and the select buffers are off, and both comparator outputs are held low. After pd falls, the logic waits 20 cycles for the bias to settle, finds the input's level by a 5-step binary search on the upper comparator (4 cycles a step), and then waits until both synchronised comparator outputs stay low for three unblanked cycles. armed then rises, 48 cycles (6.0 us) after pd falls. An input that moved during the search gives no catch-up event. The level that the search loads is not reported until the first event, whose ev_level and ev_up give it.
 
 The time stamp runs from reset, also in power-down. Each time it wraps (every 8.19 ms) the logic emits a wrap event (ev_wrap = 1, ev_up = 0, ev_level = k, ev_time = 0), so that you can measure quiet gaps longer than the counter. If a level event falls on the wrap cycle, the level event comes first and the wrap event follows one cycle later with ev_time = 1.
 
@@ -96,7 +305,29 @@ Input source and kickback
 Noise
 -----
 
-@@noise@@
+The noise of each comparator comes from .noise at its trip point, with the input through 1 kOhm, both trees on the mid-scale window, and the noise of the source, the string, the trees and the bias included (`make noise`, results/noise.md, extracted core). It is integrated from 1 Hz to 1/(2 td), where td is the comparator's delay on a 12.57 mV/us ramp. The lower comparator shows about twice the noise of the upper one. These runs do not separate the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Upper comparator (uV rms)
+     - Lower comparator (uV rms)
+     - Band, upper and lower (MHz)
+   * - tt
+     - 94
+     - 173
+     - 3.3, 4.4
+   * - slow_cold
+     - 85
+     - 165
+     - 2.8, 3.7
+   * - fast_hot
+     - 117
+     - 236
+     - 4.1, 5.0
+
+ngspice has no transient noise, so the chance of a false event is an estimate. Take the noise as Gaussian and the comparator as making 1/td independent decisions a second. An input half an LSB (6.25 mV) from a threshold is then crossed by noise alone with a chance of about 1e-148 a second at the worst (the lower comparator at fast_hot), and one LSB away of about 1e-605. Noise alone therefore gives no false event. The worst case that counts is half an LSB, because an event within half an LSB of a threshold is accepted as that crossing.
 
 The event model
 ---------------
@@ -127,12 +358,93 @@ To run it on your own waveform:
 
 simulate releases reset at 0.2 us and power-down at 0.5 us, as the testbenches do, so the first 6 us are the wake-up. Park the input mid-step until the stimulus starts, as the testbenches do, or the search and the first step can differ from a slow real input by one level. A reset pulse between two clock edges is not modelled, because the model samples rst_n at the edges.
 
-@@model@@
+The model testbench (`python3 -m onelac.modelbench`, the model testbench of sign-off) makes its own block runs at each corner: benches/taps.sp for the taps and the trees, and benches/model_window.sp for the window core (extracted) fed by the bias generator, with DC sweeps for the static thresholds and four ramps for the delays. It fits the model, runs the whole circuit on the 50 us two-tone input (0.29375 V plus 100 mV at 7 kHz and 90 mV at 11 kHz, from 10 us after the release), runs the model on the same input, and aligns the two event lists in order by level and direction.
+
+.. list-table:: Model parameters and agreement, CI run
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Worst tap against ideal (mV)
+     - 0.47
+     - 0.44
+     - 0.91
+   * - Upper comparator, static threshold against T(16) (mV)
+     - -0.09
+     - -0.07
+     - -0.07
+   * - Lower comparator, static threshold against T(15) (mV)
+     - +0.11
+     - +0.08
+     - +0.33
+   * - Upper comparator delay at 12.5 mV/us (ns)
+     - 152
+     - 174
+     - 133
+   * - Lower comparator delay at 12.5 mV/us (ns)
+     - 112
+     - 130
+     - 107
+   * - Recovery, worse comparator (ns)
+     - 117
+     - 142
+     - 102
+   * - Threshold shift with vdda, upper and lower (mV/V)
+     - +0.37, -0.39
+     - +0.01, -0.01
+     - +0.27, -0.29
+   * - Two-tone events, transistors and model
+     - 23, 23
+     - 23, 23
+     - 23, 23
+   * - Count error (events, limit 1)
+     - 0
+     - 0
+     - 0
+   * - Worst time-stamp difference (timer periods, limit 2)
+     - 0
+     - 1
+     - 1
+   * - SNDR, 1 kHz full-scale sine, model (dB, stretch goal 40)
+     - 65.0
+     - 69.1
+     - 52.5
+
+The delays in this table are the model's own fit, from ramps that start at the static threshold, so they differ by a few nanoseconds from the window testbench's figures in the electrical table.
+
+The SNDR is the model's alone. The model runs a 1 kHz full-scale sine for 5.5 periods, places each event at its time stamp and at the nominal level T(k) that it reports, joins the points with a natural cubic spline, samples it at 1 MHz over four whole periods, and fits a sine at 1 kHz. Noise and distortion are everything that the fit leaves. A host that reconstructs your signal in the same way gets the same figure, as long as the signal crosses many levels a period. The tap errors and the comparator offsets both count, because the host sees only the nominal levels. fast_hot, with the largest tap errors and offsets, gives the lowest figure.
+
+.. image:: model_spectrum.png
+   :alt: Spectrum of the reconstructed 1 kHz sine, model at tt
+
+The plot is the spectrum of the reconstructed sine at tt (`make plots`, from the model parameters of the CI run). An ideal model (exact taps, no offsets, 150 ns delays) gives 67.2 dB, so most of the error at tt comes from the quantised time stamps and the reconstruction, not from the circuit.
 
 Control logic implementation
 ----------------------------
 
-@@flow@@
+The control logic is taken through the PDK's stock OpenROAD flow for sg13g2_stdcell at 8 MHz by `python3 -m onelac.flow` (the flow testbench in sign-off, or `make flow`). The flow repairs timing at the slow and fast Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The SDC treats rst_n, pd, up and dn as asynchronous: the paths into their first synchroniser stage are bounded at 5 ns and their hold checks are cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Cells (86 flip-flops)
+     - 556
+   * - Cell area
+     - 8379 um2
+   * - Block
+     - 170 x 170 um, 47% utilisation
+   * - DRC, antenna and unrouted nets after detailed routing
+     - 0
+   * - Worst slack, slow corner (setup, hold)
+     - 4.64 ns, 0.35 ns
+   * - Worst slack, fast corner (setup, hold)
+     - 4.85 ns, 0.12 ns
+
+The figures are from the CI run. At both corners the worst setup path is one of the 5 ns bounds of the asynchronous inputs, not a path between registers.
 
 What is not covered
 -------------------

@@ -49,7 +49,7 @@ First round
      - An input beyond either end never arms, because the clamped comparator stays high.
      - moderate
      - The quiet test ignores dn at k = 0 and up at k = 31.
-     - the ramp testbench, parked below T(0); a logic testbench case at each end (not built yet)
+     - the ramp testbench, parked below T(0); the logic testbench cases parked_below and parked_above
    * - 8
      - A ramp that turns exactly at T(0) never measures the (0, down) threshold of some samples.
      - moderate
@@ -59,12 +59,12 @@ First round
      - The 16-bit time stamp wraps every 8.19 ms without a marker.
      - moderate
      - A wrap event (ev_wrap) each time the counter wraps while armed.
-     - the logic testbench (not built yet)
+     - the logic testbench cases stamp_wrap and stamp_wrap_step
    * - 10
      - The 16-sample ramp dominates the transistor time of CI.
      - moderate
-     - Planted circuit faults aim at sine_half and the model rows. The CPU time of one ramp run is recorded in the README. One run took 481 s, over the 6 minutes at which the plan would drive the tree selects from testbench steps. The control logic was kept in the loop, because the whole CI run took 22 minutes on 8 cores, inside the 30 minutes aimed at.
-     - the README's results; the planted faults (not built yet)
+     - Planted circuit faults aim at short testbenches, never at the ramp. The tree fault was first caught by sine_half about the lower peak, and is now caught by the DC tap testbench (tree_select_error) in seconds. The bias fault is caught by the window testbench (window_delay_up) and moves the model's comparator delays. The CPU time of each testbench is recorded in the README. One ramp run with the logic took 481 s, over the 6 minutes at which the plan would drive the tree selects from testbench steps, which finding 11 then did.
+     - the README's CPU table; the planted faults in signoff/onelac.toml
 
 Second round
 ------------
@@ -102,7 +102,7 @@ Second round
      - A power-down request that falls inside a clock edge's setup window can leave a one-hot sequencer in no state.
      - serious
      - pd passes a two-flop synchroniser, and the state register is binary with a default branch to OFF. The two cycles are in the wake time (6.0 us to armed).
-     - the wake testbench; the logic testbench (not built yet)
+     - the wake testbench; the logic testbench case power_down
 
 Review of the first cut
 -----------------------
@@ -119,7 +119,7 @@ Review of the first cut
    * - 11
      - One ramp sample took 8 to 25 CPU-minutes with the clock and the logic running, and the whole CI run took 525 CPU-minutes on another machine.
      - serious
-     - The threshold ramp drives the tree selects from the testbench, with no clock or logic, each comparator judged at its own threshold. The co-simulated testbenches keep ngspice's default truncation-error tolerance, which XSPICE otherwise cuts to 1, and the clock's 1 ns edges are smooth, so they set no breakpoints. The CPU time of each testbench is recorded in the README.
+     - The threshold ramp drives the tree selects from the testbench, with no clock or logic, each comparator judged at its own threshold. The co-simulated testbenches set the truncation-error tolerance to 20, as the ramp does, where XSPICE would cut it to 1, and the clock's 1 ns edges are smooth, so they set no breakpoints. The CPU time of each testbench is recorded in the README.
      - the ramp testbench (threshold row, 16 samples); the CI run recorded in the README
    * - 12
      - After a select edge the synchroniser samples 250 ns later, while the block rows allowed 150 ns of tree settling plus 160 ns of comparator recovery.

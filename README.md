@@ -106,9 +106,19 @@ The table is from the CI run above, but for the schematic figures, which come fr
 
 The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the layout draws it, because the narrower fingers need 16 mV more gate voltage, which the second stage's replica copies.
 
+## Event model
+
+onelac/model.py predicts the macro's events from its input waveform: the tap voltages, each comparator's static threshold, its delay against the input slope and its recovery, the thresholds' shift with vdda, and a cycle model of the control logic with its synchronisers, blanking, clamps, wake sequence and 8 MHz time stamp. The model testbench (onelac/modelbench.py) fits it at each corner to its own block runs, benches/taps.sp and benches/model_window.sp, through the same netlists that sign-off simulates, then runs the whole circuit and the model on the 50 us two-tone input and compares their events. The datasheet gives its parameters at each corner and shows how to run it on your own waveform. Its tests (tests/test_model.py) include the known answer of 2(kmax - kmin) events a period for sines between several pairs of levels, which a halved LSB fails, event times that follow the comparator delay exactly, which a doubled delay fails, and rejected parameter files that are missing, cut short or garbled.
+
+## Control logic
+
+The control logic has its own testbench, run by `python3 -m onelac.logicbench` as the `logic` testbench of signoff/onelac.toml. It replays each case in tests/cases/logic through onelac_ctrl in Icarus and compares every output on every clock cycle with the event model. A case is a pair of files: `NAME.in` holds the changes of rst_n, pd, up and dn, and `NAME.out` holds the expected outputs, where a cycle without a line repeats the line before it. The cases are written by `python3 -m onelac.logiccases tests/cases/logic` and cover the fastest legal slope, both clamps, an input parked beyond either end through the wake, pd asserted in every state and released at ten clock phases, the time-stamp wrap with and without a level event, both comparators high at once, and an input that moves through the whole wake. The testbench also runs an Icarus reset test that releases rst_n with the clock running and counts outputs that are unknown after reset. The planted fault tests/faults/ctrl_blanking.patch cuts the blanking to two cycles, and the testbench must fail on it.
+
+The logic is taken through the stock OpenROAD flow for sg13g2_stdcell at 8 MHz by onelac/flow.py, the `flow` testbench, with the configuration and constraints in flow/. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The datasheet gives its figures.
+
 ## Using it
 
-The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`; KLayout draws the layout picture. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout and matplotlib draw the pictures. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 To run the full-scale sine at the typical corner and write the event table (build/demo/events.csv) and a plot (build/demo/sine_full.png):
 
@@ -124,7 +134,7 @@ make test
 
 One testbench at one corner, while you design, is run with `signoff sim signoff/onelac.toml BENCH --corner tt`.
 
-To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`.
+To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`. After `make test`, `make plots` draws the datasheet's threshold and spectrum plots, and `make flow` takes the control logic through the OpenROAD flow into build/flow.
 
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
@@ -161,11 +171,12 @@ The thresholds come from the ramp testbench, which leaves the clock and the logi
 | cells/ | leaf schematics and symbols |
 | spice/ | the analog core |
 | rtl/ | control logic |
+| flow/ | OpenROAD flow configuration and constraints of the control logic |
 | layout/ | the Magic script of the window core and its picture |
 | benches/ | ngspice testbenches and their common rig |
-| onelac/ | event extractor, threshold measurement, ramp stimulus and script, sweep tables, demo plot |
-| tests/ | tests of the Python package; tests/cases holds inputs written here, tests/faults the planted faults |
+| onelac/ | event extractor, threshold measurement, ramp script, event model and its testbench, logic cases and testbench, flow script, sweep tables, plots |
+| tests/ | tests of the Python package; tests/logic the logic testbenches; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | sign-off configuration, the copy of the locked limits, the open items |
 | sweeps/ | the configuration of the corner crossings, outside CI |
 | results/ | the committed tables of the sweeps |
-| doc/ | design review, design failures, plots |
+| doc/ | datasheet, design review, design failures, plots |
