@@ -13,7 +13,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 
 STIMULUS := build/benches/ramp_stimulus.inc
 
-.PHONY: all netlists cosim stimulus layout layout-png demo test pytest signoff mismatch crossings clean
+.PHONY: all netlists cosim stimulus layout layout-png demo test pytest signoff mismatch crossings noise kickback \
+	source clean
 
 all: netlists cosim stimulus layout
 
@@ -77,6 +78,35 @@ crossings: all
 	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
+
+# Datasheet measurements, outside CI, two runs at a time
+NOISE_RUNS := signoff sim sweeps/datasheet.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 2
+noise: all
+	$(NOISE_RUNS) --out build/noise
+	$(PYTHON) -m onelac.datasheet noise build/noise --command "$(NOISE_RUNS)" --out results/noise.md
+
+KICKBACK_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner tt,slow_cold,fast_hot --samples 0 \
+    --at polarity=1,-1 -j 2
+kickback: all
+	$(KICKBACK_RUNS) --out build/kickback
+	$(PYTHON) -m onelac.datasheet kickback build/kickback --command "$(KICKBACK_RUNS)" --out results/kickback.md
+
+# Sweep the source resistance, then refine between the last pass and the first
+# failure of each corner and half. signoff sim exits non-zero when a run fails
+# sine_half, which is the point of the sweep, so its status is not checked; the
+# table marks every run without figures as failed to run.
+SOURCE_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner slow_cold,fast_hot --samples 0 \
+    --at polarity=1,-1 --at rsource=1k,3k,10k,30k,100k,300k,1meg -j 2
+source: all
+	rm -rf build/source && mkdir -p build/source
+	-$(SOURCE_RUNS) --out build/source/coarse
+	$(PYTHON) -m onelac.datasheet refine build/source/coarse --out build/source/refine.txt
+	while read corner polarity values; do \
+	    signoff sim sweeps/datasheet.toml sine_half --corner $$corner --samples 0 -j 2 \
+	        --at polarity=$$polarity --at rsource=$$values --out build/source/fine_$${corner}_$$polarity || true; \
+	done < build/source/refine.txt
+	$(PYTHON) -m onelac.datasheet source build/source \
+	    --command "$(SOURCE_RUNS)" --out results/source_impedance.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

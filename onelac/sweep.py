@@ -17,7 +17,7 @@ def progress(text):
     print(text, flush=True)
 
 
-def origin(command):
+def origin(command, script="onelac/sweep.py"):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
@@ -26,7 +26,7 @@ def origin(command):
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
     state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    return f"Written by `{command}` (onelac/sweep.py) from {state} on {datetime.date.today().isoformat()}."
+    return f"Written by `{command}` ({script}) from {state} on {datetime.date.today().isoformat()}."
 
 
 def rows(config):
