@@ -91,22 +91,30 @@ kickback: all
 	$(KICKBACK_RUNS) --out build/kickback
 	$(PYTHON) -m onelac.datasheet kickback build/kickback --command "$(KICKBACK_RUNS)" --out results/kickback.md
 
-# Sweep the source resistance, then refine between the last pass and the first
-# failure of each corner and half. signoff sim exits non-zero when a run fails
-# sine_half, which is the point of the sweep, so its status is not checked; the
-# table marks every run without figures as failed to run.
+# Sweep the source resistance, then refine twice between the last pass and the
+# first failure of each corner and half. signoff sim exits non-zero when a run
+# fails sine_half, which is the point of the sweep, so its status is not
+# checked; the table marks every run without figures as failed to run.
 SOURCE_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner slow_cold,fast_hot --samples 0 \
     --at polarity=1,-1 --at rsource=1k,3k,10k,30k,100k,300k,1meg -j 2
-source: all
+SOURCE_COARSE := build/source/coarse/spec/values.csv
+
+$(SOURCE_COARSE): benches/sine_half.sp benches/rig.inc spice/onelac_analog.spice sweeps/datasheet.toml \
+    signoff/onelac.toml $(NETLISTS) $(COSIM) build/layout/onelac_window.gds
 	rm -rf build/source && mkdir -p build/source
 	-$(SOURCE_RUNS) --out build/source/coarse
-	$(PYTHON) -m onelac.datasheet refine build/source/coarse --out build/source/refine.txt
-	while read corner polarity values; do \
-	    signoff sim sweeps/datasheet.toml sine_half --corner $$corner --samples 0 -j 2 \
-	        --at polarity=$$polarity --at rsource=$$values --out build/source/fine_$${corner}_$$polarity || true; \
-	done < build/source/refine.txt
-	$(PYTHON) -m onelac.datasheet source build/source \
-	    --command "$(SOURCE_RUNS)" --out results/source_impedance.md
+	@test -s $@ || { echo "the coarse sweep wrote no values" >&2; exit 1; }
+
+source: all $(SOURCE_COARSE)
+	rm -rf build/source/round*
+	for round in 1 2; do \
+	    $(PYTHON) -m onelac.datasheet refine build/source --points 2 --out build/source/round$$round.txt || exit 1; \
+	    while read corner polarity values; do \
+	        signoff sim sweeps/datasheet.toml sine_half --corner $$corner --samples 0 -j 2 --at polarity=$$polarity \
+	            --at rsource=$$values --out build/source/round$${round}_$${corner}_$$polarity || true; \
+	    done < build/source/round$$round.txt; \
+	done
+	$(PYTHON) -m onelac.datasheet source build/source --command "$(SOURCE_RUNS)" --out results/source_impedance.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -292,28 +292,42 @@ def boundary(items):
     return (max(passed) if passed else None), first_fail
 
 
+def sweeps(folder):
+    """The signoff sim output folder given, or every one inside it."""
+    folder = Path(folder)
+    if (folder / "spec" / "sine_half").is_dir():
+        return [folder]
+    found = sorted(inner for inner in folder.iterdir() if (inner / "spec" / "sine_half").is_dir())
+    if not found:
+        raise ValueError(f"{folder} holds no sine_half sweep")
+    return found
+
+
 def refine(args):
     lines = []
-    for (corner, half), items in groups(outcomes([args.folder], with_kicks=False)).items():
+    for (corner, half), items in groups(outcomes(sweeps(args.folder), with_kicks=False)).items():
         last_pass, first_fail = boundary(items)
         if last_pass is None or first_fail is None:
             progress(f"{corner} {half}: no interval to refine")
             continue
+
+        # Values already tried are left out, so that a run that failed to run
+        # is not repeated.
         ratio = (first_fail / last_pass) ** (1 / (args.points + 1))
-        values = ",".join(f"{last_pass * ratio ** step / 1e3:.3g}k" for step in range(1, args.points + 1))
-        progress(f"{corner} {half}: {values} between {last_pass:g} and {first_fail:g} Ohm")
-        lines.append(f"{corner} {-1 if half == 'lower' else 1} {values}")
+        values = [last_pass * ratio ** step for step in range(1, args.points + 1)]
+        values = [value for value in values if all(abs(value / item.ohms - 1) > 0.01 for item in items)]
+        progress(f"{corner} {half}: between {ohms_text(last_pass)} and {ohms_text(first_fail)}, "
+                 f"{len(values)} values")
+        if values:
+            lines.append(f"{corner} {-1 if half == 'lower' else 1} {','.join(f'{value / 1e3:.3g}k' for value in values)}")
     Path(args.out).write_text("".join(line + "\n" for line in lines))
 
 
 def source(args):
-    folders = sorted(folder for folder in Path(args.folder).iterdir() if (folder / "spec" / "sine_half").is_dir())
-    if not folders:
-        raise ValueError(f"{args.folder} holds no sine_half sweep")
-    found = outcomes(folders)
+    found = outcomes(sweeps(args.folder))
     lines = ["# Highest source impedance", "", origin("make source", SCRIPT), "",
-             f"The runs are sine_half with its source resistance swept, by `{args.command}` and then between the "
-             f"last pass and the first failure of each corner and half. {NETLIST} A run passes when it has no "
+             f"The runs are sine_half with its source resistance swept, by `{args.command}`, and then twice more "
+             f"between the last pass and the first failure of each corner and half. {NETLIST} A run passes when it has no "
              "missed and no extra event.", ""]
     summary, notes = [], []
     for (corner, half), items in groups(found).items():
@@ -359,12 +373,12 @@ def main(argv=None):
     command.add_argument("--out", required=True)
     command.set_defaults(run=kickback)
     command = kinds.add_parser("refine", help="write the resistances to run next")
-    command.add_argument("folder", help="signoff sim output folder of the coarse sweep")
+    command.add_argument("folder", help="signoff sim output folder, or a folder of them")
     command.add_argument("--points", type=int, default=3)
     command.add_argument("--out", required=True, help="one line a corner and half: corner, polarity, resistances")
     command.set_defaults(run=refine)
     command = kinds.add_parser("source")
-    command.add_argument("folder", help="folder of the signoff sim output folders")
+    command.add_argument("folder", help="signoff sim output folder, or a folder of them")
     command.add_argument("--command", required=True, help="the coarse sweep's signoff sim command")
     command.add_argument("--out", required=True)
     command.set_defaults(run=source)

@@ -189,3 +189,11 @@ def test_source_table(tmp_path):
     # corners in the order tt, slow_cold, fast_hot
     rows = [line for line in text.splitlines() if line.startswith("| slow_cold") or line.startswith("| fast_hot")]
     assert rows[0].startswith("| slow_cold")
+
+
+def test_refine_skips_values_tried(tmp_path):
+    source_runs(tmp_path / "coarse", RESULTS)
+    source_runs(tmp_path / "round1", [("fast_hot", 1, "54.8k", None, None)])
+    out = tmp_path / "refine.txt"
+    assert datasheet.main(["refine", str(tmp_path), "--out", str(out), "--points", "1"]) == 0
+    assert out.read_text().splitlines() == ["fast_hot -1 17.3k"]

@@ -128,6 +128,8 @@ To draw the window core and its picture (doc/window_layout.png), run `make layou
 
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
+Three more measurements for the datasheet run outside CI, two simulations at a time, and also write their tables into results/. `make noise` runs benches/noise.sp (configured in sweeps/datasheet.toml) at tt, slow_cold and fast_hot, and gives each comparator's input-referred noise at mid-scale with an estimate of the rate of false events that it causes. `make kickback` runs sine_half at the same corners, both halves, and measures how far vin leaves the source at each select edge. `make source` runs sine_half at slow_cold and fast_hot, both halves, with its source resistance (the parameter rsource, 1 kOhm in CI) swept from 1 kOhm to 1 MOhm, and then twice more between the last pass and the first failure.
+
 ## Design
 
 | Cell | View | Contents |
