@@ -329,9 +329,11 @@ def source(args):
              f"The runs are sine_half with its source resistance swept, by `{args.command}`, and then twice more "
              f"between the last pass and the first failure of each corner and half. {NETLIST} A run passes when it has no "
              "missed and no extra event.", ""]
-    summary, notes = [], []
+    summary, notes, failures = [], [], []
     for (corner, half), items in groups(found).items():
         last_pass, first_fail = boundary(items)
+        if first_fail is not None:
+            failures.append((first_fail, corner, half))
         summary.append(f"| {corner} | {half} | {'-' if last_pass is None else ohms_text(last_pass)} | "
                        f"{'-' if first_fail is None else ohms_text(first_fail)} |")
         progress(f"{corner} {half}: passes at {last_pass}, fails at {first_fail}")
@@ -340,10 +342,16 @@ def source(args):
             notes.append(f"At {corner}, the {half} half passes again at {', '.join(map(ohms_text, later))}.")
     notes += [f"Run {item.name} failed to run, so it counts neither way." for item in found if not item.ran]
     lines += table(["Corner", "Half", "Highest passing source", "Lowest failing source"], summary)
-    lines += ["", "A dash means that no run passed, or none failed, in the range tried.", *notes, "",
-              "The kick columns are measured as in results/kickback.md, but the settling is to 1 mV. Above "
-              "about 30 kOhm a step of a few tenths of a mV remains after an edge, because the input current "
-              "changes with the comparators' state, and 0.5 mV is then not reached before the next decision.", ""]
+    if failures:
+        lowest, corner, half = min(failures)
+        verdict = (f"Every run below {ohms_text(lowest)} that ran passed. The lowest failing source is "
+                   f"{ohms_text(lowest)}, at {corner} in the {half} half.")
+    else:
+        verdict = "No run failed."
+    lines += ["", verdict, "A dash means that no run passed, or none failed, in the range tried.", *notes, "",
+              "The kick columns are measured as in results/kickback.md, but the settling is to 1 mV. From about "
+              "100 kOhm up, vin does not come back within 1 mV of its value before the edge until the next "
+              "comparator decision or select edge, so only a lower bound is given.", ""]
     rows = []
     for item in found:
         kick = ["-", "-", "-"] if item.kick is None else \

@@ -184,6 +184,7 @@ def test_source_table(tmp_path):
     assert "| fast_hot | upper | 100 kOhm | 1 | 0 | FAIL | - | - | - |" in text
     assert "| slow_cold | upper | 30 kOhm | - | - | failed to run | - | - | - |" in text
     assert "At fast_hot, the lower half passes again at 100 kOhm." in text
+    assert "The lowest failing source is 30 kOhm, at fast_hot in the lower half." in text
     assert "Run slow_cold_polarity_1_rsource_30k failed to run" in text
 
     # corners in the order tt, slow_cold, fast_hot

@@ -81,6 +81,18 @@ Seven of the 16 ramp samples of that run stopped short once or twice and were re
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
+Three more measurements outside CI give the figures below for the datasheet, on the same netlists. `make noise` and `make kickback` ran at commit 5857ded and `make source` at commit fdf9d28, with the same testbenches (results/noise.md, results/kickback.md and results/source_impedance.md).
+
+| Figure | Result | Worst at |
+|---|---|---|
+| Input-referred noise of each comparator at mid-scale, 1 Hz to 1/(2 x delay) | 84.6 to 116.8 uV rms upper, 164.7 to 236.1 uV rms lower | fast_hot, lower comparator |
+| False events a second from noise alone, input half an LSB from a threshold (estimate) | 1e-148 or less | fast_hot, lower comparator |
+| Input kickback at a select edge, 1 kOhm source | -24.0 mV and +5.6 mV | fast_hot, lower half |
+| Time for the kickback to settle within 0.5 mV, 1 kOhm source | 13.6 ns | slow_cold, upper half |
+| Source resistance at which sine_half first fails | 300 kOhm (every run below it passed) | fast_hot, upper half |
+
+The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 300 and 311 kOhm stopped with "timestep too small" during the wake sequence, so that corner is known to pass at 210 kOhm and to fail at 459 kOhm.
+
 The plot below is from `make demo` at commit bcece7f (sine_full at tt, extracted window core). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
 
 ![Full-scale 10 kHz sine at tt: source and reported level](doc/sine_full.png)
@@ -128,7 +140,7 @@ To draw the window core and its picture (doc/window_layout.png), run `make layou
 
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
-Three more measurements for the datasheet run outside CI, two simulations at a time, and also write their tables into results/. `make noise` runs benches/noise.sp (configured in sweeps/datasheet.toml) at tt, slow_cold and fast_hot, and gives each comparator's input-referred noise at mid-scale with an estimate of the rate of false events that it causes. `make kickback` runs sine_half at the same corners, both halves, and measures how far vin leaves the source at each select edge. `make source` runs sine_half at slow_cold and fast_hot, both halves, with its source resistance (the parameter rsource, 1 kOhm in CI) swept from 1 kOhm to 1 MOhm, and then twice more between the last pass and the first failure.
+The datasheet measurements run two simulations at a time and also write their tables into results/. `make noise` runs benches/noise.sp (configured in sweeps/datasheet.toml) at tt, slow_cold and fast_hot, and gives each comparator's input-referred noise at mid-scale with an estimate of the rate of false events that it causes. `make kickback` runs sine_half at the same corners, both halves, and measures how far vin leaves the source at each select edge. `make source` runs sine_half at slow_cold and fast_hot, both halves, with its source resistance (the parameter rsource, 1 kOhm in CI) swept from 1 kOhm to 1 MOhm, and then twice more between the last pass and the first failure.
 
 ## Design
 
