@@ -249,6 +249,7 @@ class Outcome(NamedTuple):
     missed: float
     extra: float
     kick: object
+    reason: str = ""
 
     @property
     def ran(self):
@@ -257,6 +258,17 @@ class Outcome(NamedTuple):
     @property
     def passed(self):
         return self.missed == 0 and self.extra == 0
+
+
+def stop_reason(run):
+    for log in ("post.log", "run.log"):
+        path = run / log
+        if path.exists():
+            lines = [line.strip() for line in path.read_text(errors="replace").splitlines()
+                     if "error" in line.lower() or "too small" in line.lower()]
+            if lines:
+                return lines[0]
+    return "no figures written"
 
 
 def outcomes(folders, with_kicks=True):
@@ -273,7 +285,7 @@ def outcomes(folders, with_kicks=True):
             except (raw.RawError, ValueError) as error:
                 progress(f"{run.name}: no kickback ({error})")
             found.append(Outcome(run.name, corner, half_name(parameters), spice_number(parameters.get("rsource", "1k")),
-                                 missed, extra, kick))
+                                 missed, extra, kick, stop_reason(run)))
     return sorted(found, key=lambda item: (corner_order(item.corner), item.half, item.ohms))
 
 
@@ -340,7 +352,7 @@ def source(args):
         later = [item.ohms for item in items if item.passed and first_fail is not None and item.ohms > first_fail]
         if later:
             notes.append(f"At {corner}, the {half} half passes again at {', '.join(map(ohms_text, later))}.")
-    notes += [f"Run {item.name} failed to run, so it counts neither way." for item in found if not item.ran]
+    stopped = [f"- {item.name}: {item.reason}" for item in found if not item.ran]
     lines += table(["Corner", "Half", "Highest passing source", "Lowest failing source"], summary)
     if failures:
         lowest, corner, half = min(failures)
@@ -348,8 +360,10 @@ def source(args):
                    f"{ohms_text(lowest)}, at {corner} in the {half} half.")
     else:
         verdict = "No run failed."
-    lines += ["", verdict, "A dash means that no run passed, or none failed, in the range tried.", *notes, "",
-              "The kick columns are measured as in results/kickback.md, but the settling is to 1 mV. From about "
+    lines += ["", verdict, "A dash means that no run passed, or none failed, in the range tried.", *notes, ""]
+    if stopped:
+        lines += ["These runs gave no figures and count neither way:", "", *stopped, ""]
+    lines += ["The kick columns are measured as in results/kickback.md, but the settling is to 1 mV. From about "
               "100 kOhm up, vin does not come back within 1 mV of its value before the edge until the next "
               "comparator decision or select edge, so only a lower bound is given.", ""]
     rows = []

@@ -185,7 +185,7 @@ def test_source_table(tmp_path):
     assert "| slow_cold | upper | 30 kOhm | - | - | failed to run | - | - | - |" in text
     assert "At fast_hot, the lower half passes again at 100 kOhm." in text
     assert "The lowest failing source is 30 kOhm, at fast_hot in the lower half." in text
-    assert "Run slow_cold_polarity_1_rsource_30k failed to run" in text
+    assert "- slow_cold_polarity_1_rsource_30k: no figures written" in text
 
     # corners in the order tt, slow_cold, fast_hot
     rows = [line for line in text.splitlines() if line.startswith("| slow_cold") or line.startswith("| fast_hot")]
