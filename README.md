@@ -81,7 +81,7 @@ Seven of the 16 ramp samples of that run stopped short once or twice and were re
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
-Three more measurements outside CI give the figures below for the datasheet, on the same netlists. `make noise` and `make kickback` ran at commit 5857ded and `make source` at commit fdf9d28, with the same testbenches (results/noise.md, results/kickback.md and results/source_impedance.md).
+Three more measurements outside CI give the figures below for the datasheet, on the same netlists. All three ran with the testbenches of commit 5857ded, and their tables are results/noise.md, results/kickback.md and results/source_impedance.md.
 
 | Figure | Result | Worst at |
 |---|---|---|
