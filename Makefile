@@ -99,6 +99,7 @@ SOURCE_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner slow_cold,fa
     --at polarity=1,-1 --at rsource=1k,3k,10k,30k,100k,300k,1meg -j 2
 SOURCE_COARSE := build/source/coarse/spec/values.csv
 
+# Keep the coarse sweep, so that a later make source repeats only the refinement
 $(SOURCE_COARSE): benches/sine_half.sp benches/rig.inc spice/onelac_analog.spice sweeps/datasheet.toml \
     signoff/onelac.toml $(NETLISTS) $(COSIM) build/layout/onelac_window.gds
 	rm -rf build/source && mkdir -p build/source
