@@ -13,7 +13,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 
 STIMULUS := build/benches/ramp_stimulus.inc
 
-.PHONY: all netlists cosim stimulus layout layout-png flow demo test pytest signoff mismatch crossings clean
+.PHONY: all netlists cosim stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings \
+	noise kickback source clean
 
 all: netlists cosim stimulus layout
 
@@ -88,6 +89,44 @@ MODEL_PARAMETERS ?= build/signoff/onelac/spec/model/tt/model_parameters.json
 plots:
 	$(PYTHON) -m onelac.plots thresholds results/mismatch_thresholds.csv --out doc/threshold_error.png
 	$(PYTHON) -m onelac.plots spectrum $(MODEL_PARAMETERS) --out doc/model_spectrum.png
+
+# Datasheet measurements, outside CI, two runs at a time
+NOISE_RUNS := signoff sim sweeps/datasheet.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 2
+noise: all
+	$(NOISE_RUNS) --out build/noise
+	$(PYTHON) -m onelac.datasheet noise build/noise --command "$(NOISE_RUNS)" --out results/noise.md
+
+KICKBACK_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner tt,slow_cold,fast_hot --samples 0 \
+    --at polarity=1,-1 -j 2
+kickback: all
+	$(KICKBACK_RUNS) --out build/kickback
+	$(PYTHON) -m onelac.datasheet kickback build/kickback --command "$(KICKBACK_RUNS)" --out results/kickback.md
+
+# Sweep the source resistance, then refine twice between the last pass and the
+# first failure of each corner and half. signoff sim exits non-zero when a run
+# fails sine_half, which is the point of the sweep, so its status is not
+# checked; the table marks every run without figures as failed to run.
+SOURCE_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner slow_cold,fast_hot --samples 0 \
+    --at polarity=1,-1 --at rsource=1k,3k,10k,30k,100k,300k,1meg -j 2
+SOURCE_COARSE := build/source/coarse/spec/values.csv
+
+# Keep the coarse sweep, so that a later make source repeats only the refinement
+$(SOURCE_COARSE): benches/sine_half.sp benches/rig.inc spice/onelac_analog.spice sweeps/datasheet.toml \
+    signoff/onelac.toml $(NETLISTS) $(COSIM) build/layout/onelac_window.gds
+	rm -rf build/source && mkdir -p build/source
+	-$(SOURCE_RUNS) --out build/source/coarse
+	@test -s $@ || { echo "the coarse sweep wrote no values" >&2; exit 1; }
+
+source: all $(SOURCE_COARSE)
+	rm -rf build/source/round*
+	for round in 1 2; do \
+	    $(PYTHON) -m onelac.datasheet refine build/source --points 2 --out build/source/round$$round.txt || exit 1; \
+	    while read corner polarity values; do \
+	        signoff sim sweeps/datasheet.toml sine_half --corner $$corner --samples 0 -j 2 --at polarity=$$polarity \
+	            --at rsource=$$values --out build/source/round$${round}_$${corner}_$$polarity || true; \
+	    done < build/source/round$$round.txt; \
+	done
+	$(PYTHON) -m onelac.datasheet source build/source --command "$(SOURCE_RUNS)" --out results/source_impedance.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
