@@ -144,5 +144,5 @@ Review of the first cut
    * - 16
      - Each select edge kicks the input through the input pair's gate capacitance, by about 13 mV for 3 ns with a 1 kOhm source.
      - moderate
-     - The datasheet is to give the kickback and the highest source impedance at which sine_half still passes.
-     - the datasheet (not written yet, listed in signoff/pending)
+     - The datasheet gives the kickback and the highest source impedance at which sine_half still passes. Over the half periods the worst kick is -24.0 mV at fast_hot, at multi-bit steps (k 8 to 7, 17 to 16), and it settles within 0.5 mV in 14 ns. Every sine_half run below 300 kOhm that ran passed, and the first failure was at 300 kOhm (fast_hot, upper half).
+     - `make kickback` (results/kickback.md) and `make source` (results/source_impedance.md), outside CI
