@@ -115,7 +115,7 @@ foreach index 1 2 3 4
   end
   reset
   let stop = 11u + 4 * 12.5e-3 / (rate * 1e3)
-  tran 1n $&stop 0 10n
+  tran 1n $&stop 0 5n
   let half = 0.5 * v(vdda)[0]
   meas tran up_rise when v(up)=half rise=1 from=3u
   meas tran up_back when v(up)=half fall=1 from=3u

@@ -3,7 +3,7 @@ ONELAC datasheet
 
 ONELAC is a 5-bit level-crossing ADC hard macro in IHP SG13G2. It watches an analog input between 0.1 V and 0.5 V and reports an event, with the level crossed, the direction and a 16-bit time stamp, each time the input crosses one of 32 levels 12.5 mV apart. Between crossings nothing downstream switches, so the host can sleep while the sensor is quiet. The macro runs from a 1.2 V analog supply and an 8 MHz timer clock, over 0 to 100 C.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means that the window core (both comparators and their bias mirror) is the capacitance-only extraction of its drawn layout, while the string, the trees, the bias generator and the level shifter are schematics with estimated wire loads. No part of the string or the trees is drawn yet.
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the extracted layout. "CI run" is the clean-clone run of `.ci/run` that the README's results name, in which `signoff run signoff/onelac.toml` ran every testbench at tt, slow_cold and fast_hot. "Extracted" means that the window core (both comparators and their bias mirror) is the capacitance-only extraction of its drawn layout, while the string, the trees, the bias generator and the level shifter are schematics with estimated wire loads. No part of the string or the trees is drawn yet.
 
 Design
 ------
@@ -58,7 +58,7 @@ Temperature               0       27      100     C
 vrefh                             0.5             V      source of 200 Ohm or less
 vrefl                             0.1             V      source of 200 Ohm or less
 Input range               0.1             0.5     V      beyond it, k clamps at 0 or 31
-Input source resistance           1       @@rsource_max@@       kOhm   see Input source
+Input source resistance           1       10      kOhm   see Input source
 Clock                             8               MHz    see Timing
 Input slope, tracked                      25      mV/us  one LSB every four cycles
 ========================= ======= ======= ======= ====== =================================================
@@ -103,17 +103,17 @@ Unless a row says otherwise, Min and Max are the extreme values over the three c
      - mV
      - `make mismatch`, 64 samples at tt and 16 at each extreme, extracted
    * - Tap voltage against ideal, worst tap
-     - references through 200 Ohm
+     - references through 200 Ohm, every code of both trees
      - 0.44
      - 0.47
-     - 0.91
+     - 1.03
      - mV
      - taps testbench, CI run, schematic
    * - Tree output against the selected tap
      - DC, every code of both trees
-     -
-     -
-     - @@tree_error@@
+     - 0.6
+     - 3.8
+     - 53
      - uV
      - taps testbench, CI run, schematic
    * - Static threshold against the tap, upper comparator
@@ -208,7 +208,7 @@ Unless a row says otherwise, Min and Max are the extreme values over the three c
      - us
      - bias_startup testbench, CI run, schematic
 
-At fast_hot the power-down current splits into 71 nA from vdda, 31 nA from vrefh and 3 nA from vrefl (the powerdown testbench prints each path). The window and bias current rises with the bias generator's current, which follows the rppd resistor of the beta multiplier over the corners (0.85, 1.10 and 1.60 uA into the window mirror at slow_cold, tt and fast_hot).
+At fast_hot the worst tap error lies near tap 9, and the tap voltages move by up to 0.12 mV as the codes of the trees change. At fast_hot the power-down current splits into 71 nA from vdda, 31 nA from vrefh and 3 nA from vrefl (the powerdown testbench prints each path). The window and bias current rises with the bias generator's current, which follows the rppd resistor of the beta multiplier over the corners (0.85, 1.10 and 1.60 uA into the window mirror at slow_cold, tt and fast_hot).
 
 .. image:: threshold_error.png
    :alt: Threshold error against level over the mismatch run
@@ -300,7 +300,55 @@ The time stamp runs from reset, also in power-down. Each time it wraps (every 8.
 Input source and kickback
 -------------------------
 
-@@kickback@@
+Each select edge kicks the input through the gate capacitance of the comparators' input pairs. With the 1 kOhm source of the testbenches, vin leaves the source by up to -24 mV and +5.6 mV at a select edge and is back within 0.5 mV in 14 ns or less, far inside the 250 ns before the synchroniser samples (`make kickback`, results/kickback.md, sine_half at each corner and both halves, extracted). The largest kicks come at steps that change several select bits at once (k from 8 to 7, or from 17 to 16).
+
+.. list-table:: Kickback at a select edge, 1 kOhm source
+   :header-rows: 1
+
+   * - Corner
+     - Largest negative (mV)
+     - Largest positive (mV)
+     - Longest settling to 0.5 mV (ns)
+   * - tt
+     - -21.0
+     - +5.3
+     - 12.3
+   * - slow_cold
+     - -15.0
+     - +4.0
+     - 13.6
+   * - fast_hot
+     - -24.0
+     - +5.6
+     - 12.4
+
+A higher source resistance gives a larger and longer kick. `make source` (results/source_impedance.md) ran sine_half at slow_cold and fast_hot, both halves, with the source swept from 1 kOhm to 1 MOhm and refined twice. Every run below 300 kOhm that ran passed with no missed and no extra event, and the first failure was at 300 kOhm (fast_hot, upper half), where the input had not recovered from a kick when the comparator was sampled. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is shown to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
+
+.. list-table:: Highest source resistance at which sine_half passes
+   :header-rows: 1
+
+   * - Corner
+     - Half
+     - Highest pass (kOhm)
+     - Lowest failure (kOhm)
+   * - slow_cold
+     - lower
+     - 210
+     - 459
+   * - slow_cold
+     - upper
+     - 210
+     - 459
+   * - fast_hot
+     - lower
+     - 585
+     - 669
+   * - fast_hot
+     - upper
+     - 266
+     - 300
+
+Passing sine_half is not the same as keeping the threshold accuracy. At 10 kOhm the kick takes about 45 ns to settle within 1 mV, and at 30 kOhm about 200 ns, which nearly fills the 250 ns before the sample. Drive vin from 10 kOhm or less, or buffer it, to keep the threshold figures of this datasheet, which were all simulated with 1 kOhm.
 
 Noise
 -----
@@ -367,20 +415,20 @@ The model testbench (`python3 -m onelac.modelbench`, the model testbench of sign
      - tt
      - slow_cold
      - fast_hot
-   * - Worst tap against ideal (mV)
+   * - Worst tap against ideal, trees on code 0 (mV)
      - 0.47
      - 0.44
      - 0.91
    * - Upper comparator, static threshold against T(16) (mV)
      - -0.09
      - -0.07
-     - -0.07
+     - -0.08
    * - Lower comparator, static threshold against T(15) (mV)
      - +0.11
      - +0.08
      - +0.33
    * - Upper comparator delay at 12.5 mV/us (ns)
-     - 152
+     - 153
      - 174
      - 133
    * - Lower comparator delay at 12.5 mV/us (ns)
@@ -388,7 +436,7 @@ The model testbench (`python3 -m onelac.modelbench`, the model testbench of sign
      - 130
      - 107
    * - Recovery, worse comparator (ns)
-     - 117
+     - 119
      - 142
      - 102
    * - Threshold shift with vdda, upper and lower (mV/V)
@@ -406,11 +454,11 @@ The model testbench (`python3 -m onelac.modelbench`, the model testbench of sign
    * - Worst time-stamp difference (timer periods, limit 2)
      - 0
      - 1
-     - 1
+     - 0
    * - SNDR, 1 kHz full-scale sine, model (dB, stretch goal 40)
-     - 65.0
-     - 69.1
-     - 52.5
+     - 64.8
+     - 68.9
+     - 52.3
 
 The delays in this table are the model's own fit, from ramps that start at the static threshold, so they differ by a few nanoseconds from the window testbench's figures in the electrical table.
 

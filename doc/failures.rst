@@ -129,6 +129,15 @@ Cause: the step is the one met on the ramp (see above). The 2 kOhm drive gives t
 
 Fix: none. The select testbench keeps its kit buffers and its 5 ns step.
 
+Model window runs with a 10 ns step
+-----------------------------------
+
+To save CI time, the ramps of the model's window runs were tried with a 10 ns maximum step in place of 5 ns. At tt the delays moved by less than 2 ns, but in the CI run the run at slow_cold stopped with "timestep too small" at 9.6 us and 7.6 us, with ngspice naming the node xbias.ta, so the model testbench failed there.
+
+Cause: not established. It is the same stop that the ramp meets (see above), here in the window core and the bias generator alone.
+
+Fix: the model's window runs keep the 5 ns step of the window testbench.
+
 Root clock buffer over the fanout limit
 ---------------------------------------
 

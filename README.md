@@ -89,7 +89,7 @@ Three more measurements outside CI give the figures below for the datasheet, on 
 | False events a second from noise alone, input half an LSB from a threshold (estimate) | 1e-148 or less | fast_hot, lower comparator |
 | Input kickback at a select edge, 1 kOhm source | -24.0 mV and +5.6 mV | fast_hot, lower half |
 | Time for the kickback to settle within 0.5 mV, 1 kOhm source | 13.6 ns | slow_cold, upper half |
-| Source resistance at which sine_half first fails | 300 kOhm (every run below it passed) | fast_hot, upper half |
+| Source resistance at which sine_half first fails | 300 kOhm (every run below it that ran passed) | fast_hot, upper half |
 
 The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 300 and 311 kOhm stopped with "timestep too small" during the wake sequence, so that corner is known to pass at 210 kOhm and to fail at 459 kOhm.
 
