@@ -263,7 +263,7 @@ Timing
      - 6.07
      -
      - us
-     - powerdown testbench, CI run
+     - powerdown testbench at fast_hot, CI run
    * - pd released to the first correct event
      - input falling 0.5 LSB/us from above level 24
      - 7.32

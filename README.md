@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 4c89871 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Every whole-circuit and window testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads; the tree testbench alone is all schematic. None is from the model, which is not built yet. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit.
+The figures below were taken from the CI run of commit b23171f on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Both ended in SIGNOFF PASS, with nothing open in signoff/pending. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -30,13 +30,21 @@ The figures below were taken from the CI run of commit 4c89871 on 2026-12-22: `.
 | Extra events, the same (sine_extra) | at most 0 events | 0 | 0 | every corner | sine_half |
 | Missed events, one whole period through both clamps (period_missed) | at most 0 events | 0 | 0 | tt | sine_full |
 | Extra events, the same (period_extra) | at most 0 events | 0 | 0 | tt | sine_full |
-| Worst of the 62 thresholds against ideal, slow ramp, untrimmed, 16 mismatch samples (threshold) | at most 6.25 mV | 1.952 mV | 4.30 mV | tt, sample 7 | ramp |
+| Worst of the 62 thresholds against ideal, slow ramp, untrimmed, 16 mismatch samples (threshold) | at most 6.25 mV | 1.952 mV | 4.298 mV | tt, sample 7 | ramp |
 | Extra events under 50 mVpp at 1 MHz and 20 mVpp at 25 MHz on vdda (ripple_extra) | at most 0 events | 0 | 0 | every corner | ripple |
-| Power-down release to the first correct event (wake) | at most 10 us | 7.446 us | 2.55 us | tt | wake |
-| Bias start-up from zero to within 2%, loaded by the window (bias_startup) | at most 2 us | 0.152 us | 1.85 us | slow_cold | bias_startup |
+| Power-down release to the first correct event (wake) | at most 10 us | 7.448 us | 2.552 us | slow_cold | wake |
+| Bias start-up from zero to within 2%, loaded by the window (bias_startup) | at most 2 us | 0.1516 us | 1.848 us | slow_cold | bias_startup |
 | Active power, vdda plus vrefh, one period of the sine (power) | at most 60 uW | 24.04 uW | 35.96 uW | tt | sine_full |
-| Active power, stretch (power_low) | at most 30 uW | 24.04 uW | 5.96 uW | tt | sine_full |
-| Power-down current of vdda, vrefh and vrefl after a run, 1.26 V, 100 C (powerdown) | at most 0.5 uA | 0.105 uA | 0.395 uA | fast_hot | powerdown |
+| Active power, stretch (power_low) | at most 30 uW | 24.04 uW | 5.959 uW | tt | sine_full |
+| Power-down current of vdda, vrefh and vrefl after a run, 1.26 V, 100 C (powerdown) | at most 0.5 uA | 0.1053 uA | 0.3947 uA | fast_hot | powerdown |
+| Event count, model against transistors, 50 us two-tone input (model_count) | at most 1 events | 0 | 1 | every corner | model |
+| Worst time-stamp difference, the same (model_time) | at most 2 timer periods | 1 | 1 | slow_cold | model |
+| Reconstructed SNDR of a 1 kHz full-scale sine, model, stretch (model_sndr) | at least 40 dB | 52.31 dB | 12.31 dB | fast_hot | model |
+| Failures of the logic testbench against the model (logic_bench) | at most 0 failures | 0 | 0 | tt | logic |
+| Outputs unknown after reset, Icarus (logic_reset) | at most 0 outputs | 0 | 0 | tt | logic |
+| DRC, antenna and unrouted nets of the routed logic (flow_violations) | at most 0 violations | 0 | 0 | tt | flow |
+| Worst setup or hold slack at 8 MHz, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.3518 ns | 0.3518 ns | tt | flow |
+| Worst setup or hold slack at 8 MHz, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.1179 ns | 0.1179 ns | tt | flow |
 | Missed events, half period about the lower peak (sine_low_missed) | at most 0 events | 0 | 0 | slow_cold, fast_hot | sine_half |
 | Extra events, the same (sine_low_extra) | at most 0 events | 0 | 0 | slow_cold, fast_hot | sine_half |
 | Missed events, sine_half, 4 mismatch samples (sine_missed_mismatch) | at most 0 events | 0 | 0 | tt, every sample | sine_half |
@@ -45,39 +53,44 @@ The figures below were taken from the CI run of commit 4c89871 on 2026-12-22: `.
 | Illegal loads and false events at wake (wake_wrong) | at most 0 events | 0 | 0 | every corner | wake |
 | Extra events, 1 MHz ripple walked across the clock period (ripple_sweep_extra) | at most 0 events | 0 | 0 | every corner | ripple |
 | Missed events, the same (ripple_sweep_missed) | at most 0 events | 0 | 0 | every corner | ripple |
-| Power-down current after a run, vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.101 uA | 0.399 uA | fast_hot | powerdown |
-| Power-down current from a cold start (powerdown_cold) | at most 0.5 uA | 0.0961 uA | 0.404 uA | fast_hot | powerdown |
-| Power-down current from a cold start, vddd at 1.08 V (powerdown_cold_low_vddd) | at most 0.5 uA | 0.0964 uA | 0.404 uA | fast_hot | powerdown |
-| Tree settling to 0.5 mV, select 15 to 16 (tree_settle), schematic | at most 150 ns | 83.8 ns | 66.2 ns | slow_cold | tree |
-| Tree settling to 0.5 mV, select 16 to 15 (tree_settle_down), schematic | at most 150 ns | 93.6 ns | 56.4 ns | slow_cold | tree |
-| Upper comparator delay at 12.57 mV/us (window_delay_up) | at most 200 ns | 167.8 ns | 32.2 ns | slow_cold | window |
-| Lower comparator delay at 12.57 mV/us (window_delay_dn) | at most 200 ns | 123.5 ns | 76.5 ns | slow_cold | window |
-| Lower comparator delay through 0.1 V (window_delay_bottom) | at most 200 ns | 114.9 ns | 85.1 ns | slow_cold | window |
-| Upper comparator delay through 0.5 V (window_delay_top) | at most 200 ns | 171.2 ns | 28.8 ns | slow_cold | window |
-| Comparator recovery after a one-LSB window step (window_recovery) | at most 160 ns | 128.7 ns | 31.3 ns | slow_cold | window |
-| Select edge to both comparator outputs correct, nine one-level steps (select_settle) | at most 200 ns | 160.1 ns | 39.9 ns | slow_cold | select |
+| Power-down current after a run, vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.1017 uA | 0.3983 uA | fast_hot | powerdown |
+| Power-down current from a cold start (powerdown_cold) | at most 0.5 uA | 0.09583 uA | 0.4042 uA | fast_hot | powerdown |
+| Power-down current from a cold start, vddd at 1.08 V (powerdown_cold_low_vddd) | at most 0.5 uA | 0.09624 uA | 0.4038 uA | fast_hot | powerdown |
+| Tree settling to 0.5 mV, select 15 to 16, schematic (tree_settle) | at most 150 ns | 83.84 ns | 66.16 ns | slow_cold | tree |
+| Tree settling to 0.5 mV, select 16 to 15, schematic (tree_settle_down) | at most 150 ns | 93.61 ns | 56.39 ns | slow_cold | tree |
+| Upper comparator delay at 12.57 mV/us (window_delay_up) | at most 200 ns | 167.8 ns | 32.21 ns | slow_cold | window |
+| Lower comparator delay at 12.57 mV/us (window_delay_dn) | at most 200 ns | 123.5 ns | 76.48 ns | slow_cold | window |
+| Lower comparator delay through 0.1 V (window_delay_bottom) | at most 200 ns | 114.9 ns | 85.13 ns | slow_cold | window |
+| Upper comparator delay through 0.5 V (window_delay_top) | at most 200 ns | 171.2 ns | 28.76 ns | slow_cold | window |
+| Comparator recovery after a one-LSB window step (window_recovery) | at most 160 ns | 128.7 ns | 31.34 ns | slow_cold | window |
+| Tree output against the tap its code selects, every code of both trees, DC, schematic (tree_select_error) | at most 0.5 mV | 0.05305 mV | 0.4469 mV | fast_hot | taps |
+| Select edge to both comparator outputs correct, nine one-level steps (select_settle) | at most 200 ns | 159.9 ns | 40.13 ns | slow_cold | select |
 | Select steps with a wrong output or a failed measure (select_errors) | at most 0 cases | 0 | 0 | every corner | select |
-| Upper comparator delay, window core alone (window.toml delay_up) | at most 200 ns | 167.8 ns | 32.2 ns | slow_cold | window |
+| Upper comparator delay, window core alone (window.toml delay_up) | at most 200 ns | 167.8 ns | 32.21 ns | slow_cold | window |
 
-The rows of the model, the logic testbench and the flow are not measured yet. They stand in signoff/pending with the parts of the specification that are not built yet, and `signoff run signoff/onelac.toml` therefore ends in SIGNOFF OPEN. `signoff run signoff/window.toml` ends in SIGNOFF PASS, and both planted faults (two taps of the tree in the wrong order, caught by sine_low_missed; a via left out of the window layout, caught by LVS) are caught.
+All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run took 579 s of wall time on 8 cores and 53.0 CPU-minutes (52.8 user and 0.2 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. The CPU time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores.
+The CI run took 498 s of wall time on 8 cores and 52.2 CPU-minutes (51.7 user and 0.5 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 80 minutes of wall time, inside CI's 120. The time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores, with no other load on the machine.
 
-| Testbench | Runs | CPU time of one run | Total |
+| Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 113 s (at most 130 s) | 1015 s |
-| ramp (16 mismatch samples) | 16 | 50 s (at most 75 s) | 797 s |
-| ripple | 6 | 80 s | 482 s |
-| sine_full | 1 | 200 s | 200 s |
-| select | 3 | 73 s | 218 s |
-| wake | 3 | 27 s | 82 s |
-| powerdown | 2 | 28 s | 55 s |
-| window | 3 | 11 s | 34 s |
-| tree | 3 | 9 s | 27 s |
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 81 s (at most 85 s) | 729 s |
+| ramp (16 mismatch samples) | 16 | 57 s (at most 88 s) | 917 s |
+| ripple | 6 | 64 s | 387 s |
+| model (block runs, then the two-tone input) | 3 | 106 s | 319 s |
+| select | 3 | 63 s | 190 s |
+| sine_full | 1 | 132 s | 132 s |
+| flow | 1 | 100 s | 100 s |
+| wake | 3 | 18 s | 55 s |
+| window | 3 | 13 s | 38 s |
+| powerdown | 2 | 18 s | 37 s |
+| tree | 3 | 10 s | 29 s |
 | bias_startup | 3 | 5 s | 15 s |
-| planted tree fault (sine_half, lower half) | 2 | run side by side in 115 s of wall time | about 230 s |
+| taps | 3 | 3 s | 9 s |
+| logic | 1 | 3 s | 3 s |
+| planted faults (3 taps runs, 3 window runs, 1 logic run, one LVS check) | 7 | | 30 s, as signoff reports it |
 
-Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). One ramp run alone at tt with no mismatch (`signoff sim signoff/onelac.toml ramp --corner tt --samples 0`, outside CI, resumed once) took 51.7 CPU-seconds.
+Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). Against the CI run of commit 4c89871 (53.0 CPU-minutes before the model, the logic testbench and the flow were added), three changes made room: the co-simulated testbenches run with trtol 20 in place of 7 (7 to 9% less time, each event within 2.3 ns), the select testbench waits 1.4 us per step in place of 2.2 us (each settling time within 0.25 ns), and the tree fault is caught by the DC taps testbench in seconds in place of two runs of sine_half.
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
@@ -91,7 +104,7 @@ Three more measurements outside CI give the figures below for the datasheet, on 
 | Time for the kickback to settle within 0.5 mV, 1 kOhm source | 13.6 ns | slow_cold, upper half |
 | Source resistance at which sine_half first fails | 300 kOhm (every run below it that ran passed) | fast_hot, upper half |
 
-The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 300 and 311 kOhm stopped with "timestep too small" during the wake sequence, so that corner is known to pass at 210 kOhm and to fail at 459 kOhm.
+The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is known to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
 
 The plot below is from `make demo` at commit bcece7f (sine_full at tt, extracted window core). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
 
