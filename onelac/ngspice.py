@@ -33,10 +33,17 @@ def write_spiceinit(folder, xspice=False):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def body(path):
-    """A deck's lines with the project's includes expanded; cells come from the signoff netlist."""
+def body(path, changes=()):
+    """A deck's lines with the project's includes expanded; cells come from the signoff netlist.
+
+    Each (pattern, line) in changes replaces the deck's own lines that match,
+    includes too, before any include is expanded."""
     lines = []
     for line in Path(path).read_text().splitlines():
+        replaced = [replacement for pattern, replacement in changes if re.match(pattern, line.strip())]
+        if replaced:
+            lines.append(replaced[0])
+            continue
         match = INCLUDE.match(line.strip())
         if not match:
             lines.append(line.replace("$ROOT", str(ROOT)))
@@ -53,14 +60,9 @@ def body(path):
 
 def compose(deck, changes=()):
     """A bench deck with the signoff header and cells, each (pattern, line) in changes applied."""
-    lines = body(deck)
+    lines = body(deck, changes)
     text = [lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    for line in lines[1:]:
-        for pattern, replacement in changes:
-            if re.match(pattern, line.strip()):
-                line = replacement
-                break
-        text.append(line)
+    text += lines[1:]
 
     # the corner's supplies last, as signoff sets them in its own decks
     text.append(f".param vdd={environment('SIGNOFF_VDD')} vddd={environment('SIGNOFF_VDDD')}")

@@ -1,49 +1,28 @@
 """Threshold ramp run by ngspice, resumed where a run stops short"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from . import raw, stimulus
-from .ngspice import RunError, environment, write_spiceinit
+from .ngspice import RunError, compose, environment, write_spiceinit
 from .post import figure, progress
 from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ramp.sp"
-CORE = ROOT / "spice" / "onelac_analog.spice"
 START = 3e-6
 # Each try after a stop takes a shorter step, since a run stops at the same
 # place with the same step; the last is the 10 ns step with the default trtol,
 # with which no run has stopped short.
 ATTEMPTS = [("100n", 20), ("70n", 20), ("50n", 20), ("35n", 20), ("25n", 20), ("10n", 7)]
-INCLUDE = re.compile(r'^\.include\s+"?\$ROOT/(\S+?)"?\s*$')
 
 
 def deck_text(stimulus_file, stop, step, trtol):
     """benches/ramp.sp with the signoff header and cells, this run's stimulus and step."""
-    core = [line for line in CORE.read_text().splitlines() if not line.lower().startswith(".include")]
-    lines = DECK.read_text().splitlines()
-    text = [lines[0], f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match and match.group(1) == "spice/onelac_analog.spice":
-            text += core
-        elif match and match.group(1) == "build/benches/ramp_stimulus.inc":
-            text.append(f".include {stimulus_file}")
-        elif match:
-            raise RunError(f"{DECK}: unexpected include {line}")
-        elif line.startswith("tran "):
-            text.append(f"tran 10n {stop:.9g} 0 {step} uic")
-        elif line.startswith(".options trtol"):
-            text.append(f".options trtol={trtol}")
-        else:
-            text.append(line)
-
-    # the corner's supplies last, as signoff sets them in its own decks
-    text.append(f".param vdd={environment('SIGNOFF_VDD')} vddd={environment('SIGNOFF_VDDD')}")
-    return "\n".join(text) + "\n"
+    return compose(DECK, [(r'^\.include\s+"?\$ROOT/build/benches/ramp_stimulus\.inc"?$', f".include {stimulus_file}"),
+                          (r"^tran ", f"tran 10n {stop:.9g} 0 {step} uic"),
+                          (r"^\.options trtol", f".options trtol={trtol}")])
 
 
 def simulate(folder, name, resume, step, trtol):
