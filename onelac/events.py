@@ -170,36 +170,40 @@ def ideal_crossings(t, src, t_start, k0, t0=T0, lsb=LSB, top=TOP,
     return crossings
 
 
+def match(reference, candidate, fits):
+    """In-order alignment with the fewest unmatched items, pairing only items that fit.
+
+    Returns the unmatched of each list and the pairs, each in order."""
+    # count edits, a pair costing nothing
+    rows, columns = len(reference), len(candidate)
+    cost = [[i + j if i == 0 or j == 0 else 0 for j in range(columns + 1)] for i in range(rows + 1)]
+    for i in range(1, rows + 1):
+        for j in range(1, columns + 1):
+            cost[i][j] = min(cost[i - 1][j] + 1, cost[i][j - 1] + 1)
+            if fits(reference[i - 1], candidate[j - 1]):
+                cost[i][j] = min(cost[i][j], cost[i - 1][j - 1])
+
+    # trace back
+    alone, extra, pairs = [], [], []
+    i, j = rows, columns
+    while i or j:
+        if i and j and fits(reference[i - 1], candidate[j - 1]) and cost[i][j] == cost[i - 1][j - 1]:
+            pairs.append((reference[i - 1], candidate[j - 1]))
+            i, j = i - 1, j - 1
+        elif i and cost[i][j] == cost[i - 1][j] + 1:
+            alone.append(reference[i - 1])
+            i -= 1
+        else:
+            extra.append(candidate[j - 1])
+            j -= 1
+    return alone[::-1], extra[::-1], pairs[::-1]
+
+
 def align(ideal, events):
     def fits(crossing, event):
         return (crossing.level == event.level and crossing.up == event.up
                 and crossing.opens <= event.time <= crossing.closes)
 
-    # count edits, a pair costing nothing
-    rows, columns = len(ideal), len(events)
-    cost = [[i + j if i == 0 or j == 0 else 0 for j in range(columns + 1)] for i in range(rows + 1)]
-    for i in range(1, rows + 1):
-        for j in range(1, columns + 1):
-            cost[i][j] = min(cost[i - 1][j] + 1, cost[i][j - 1] + 1)
-            if fits(ideal[i - 1], events[j - 1]):
-                cost[i][j] = min(cost[i][j], cost[i - 1][j - 1])
-
-    # trace back
-    missed, extra, pairs = [], [], []
-    i, j = rows, columns
-    while i or j:
-        if i and j and fits(ideal[i - 1], events[j - 1]) and cost[i][j] == cost[i - 1][j - 1]:
-            pairs.append((ideal[i - 1], events[j - 1]))
-            i, j = i - 1, j - 1
-        elif i and cost[i][j] == cost[i - 1][j] + 1:
-            missed.append(ideal[i - 1])
-            i -= 1
-        else:
-            extra.append(events[j - 1])
-            j -= 1
-    missed.reverse()
-    extra.reverse()
-    pairs.reverse()
+    missed, extra, pairs = match(ideal, events, fits)
     errors = [event.time - crossing.time for crossing, event in pairs]
     return Alignment(missed, extra, pairs, worst(errors) if errors else None)
-

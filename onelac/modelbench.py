@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, ngspice, raw
-from .events import EVENT_NODES, decode_events
+from .events import EVENT_NODES, decode_events, match
 from .post import figure, progress
 
 BENCHES = ngspice.ROOT / "benches"
@@ -69,33 +69,11 @@ def fit(corner, vdd, taps, window):
         coupling_up=coupling_up, coupling_dn=coupling_dn, vdda=vdd)
 
 
-def pair(reference, candidate):
-    """Align two event lists by level and direction, fewest unmatched; returns the matched pairs."""
-    rows, columns = len(reference), len(candidate)
-    same = [[(a.level, a.up) == (b.level, b.up) for b in candidate] for a in reference]
-    cost = np.zeros((rows + 1, columns + 1), dtype=int)
-    cost[:, 0], cost[0, :] = np.arange(rows + 1), np.arange(columns + 1)
-    for i in range(1, rows + 1):
-        for j in range(1, columns + 1):
-            cost[i, j] = min(cost[i - 1, j] + 1, cost[i, j - 1] + 1,
-                             cost[i - 1, j - 1] if same[i - 1][j - 1] else rows + columns)
-    pairs, i, j = [], rows, columns
-    while i and j:
-        if same[i - 1][j - 1] and cost[i, j] == cost[i - 1, j - 1]:
-            pairs.append((reference[i - 1], candidate[j - 1]))
-            i, j = i - 1, j - 1
-        elif cost[i, j] == cost[i - 1, j] + 1:
-            i -= 1
-        else:
-            j -= 1
-    return pairs[::-1]
-
-
 def compare(transistor, predicted):
     """Count error and worst time-stamp difference, in timer periods, of two event lists."""
     transistor = [event for event in transistor if not event.wrap]
     predicted = [event for event in predicted if not event.wrap]
-    pairs = pair(transistor, predicted)
+    _, _, pairs = match(transistor, predicted, lambda a, b: (a.level, a.up) == (b.level, b.up))
     if not pairs:
         raise ValueError("no model event matches a transistor event")
     unmatched = len(transistor) + len(predicted) - 2 * len(pairs)
