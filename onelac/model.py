@@ -251,7 +251,7 @@ class Run(NamedTuple):
 
 def level_at(changes, time):
     """Level of a list of (time, level) changes just before time."""
-    index = bisect.bisect_left([change[0] for change in changes], time)
+    index = bisect.bisect_left(changes, time, key=lambda change: change[0])
     return changes[index - 1][1] if index else changes[0][1]
 
 
@@ -309,7 +309,7 @@ def simulate(source, params, stop, pd=((0.0, 1), (0.5e-6, 0)), rst_n=((0.0, 0), 
             lower.decide(time, vin, slope, lower.threshold(outputs["sel_lo"], supply), powered)
             up, dn = upper.at(edge), lower.at(edge)
         else:
-            _, up, dn = comparators[bisect.bisect_left([item[0] for item in comparators], edge) - 1]
+            _, up, dn = comparators[bisect.bisect_left(comparators, edge, key=lambda item: item[0]) - 1]
 
         inputs = dict(rst_n=level_at(rst_n, edge), pd=level_at(pd, edge), up=up, dn=dn)
         outputs = control.edge(**inputs)
