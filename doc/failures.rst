@@ -138,6 +138,15 @@ Cause: not established. It is the same stop that the ramp meets (see above), her
 
 Fix: the model's window runs keep the 5 ns step of the window testbench.
 
+sine_half stops with a high source resistance
+---------------------------------------------
+
+In the source resistance sweep, sine_half at slow_cold with 100, 300 or 311 kOhm stopped with "timestep too small" at about 3.84 us, in the wake sequence, just after a search step from k = 15 to 7 had pulled vin down by 48 mV.
+
+Cause: not established. It looks like the comparator-edge stop met on the ramp.
+
+Fix: none. Those runs count neither way in results/source_impedance.md, and the sweep's refinement found values that ran on both sides of the limit.
+
 Root clock buffer over the fanout limit
 ---------------------------------------
 
