@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit b23171f on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Both ended in SIGNOFF PASS, with nothing open in signoff/pending. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
+The figures below were taken from the CI run of commit 067a71c on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Both ended in SIGNOFF PASS, with nothing open in signoff/pending. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -70,25 +70,25 @@ The figures below were taken from the CI run of commit b23171f on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run took 498 s of wall time on 8 cores and 52.2 CPU-minutes (51.7 user and 0.5 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 80 minutes of wall time, inside CI's 120. The time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores, with no other load on the machine.
+The CI run took 497 s of wall time on 8 cores and 50.6 CPU-minutes (50.1 user and 0.5 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 76 minutes of wall time, inside CI's 120. The same run of commit b23171f, before the code was tidied without a change of figures, took 498 s and 52.2 CPU-minutes. The time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores, with no other load on the machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 81 s (at most 85 s) | 729 s |
-| ramp (16 mismatch samples) | 16 | 57 s (at most 88 s) | 917 s |
-| ripple | 6 | 64 s | 387 s |
-| model (block runs, then the two-tone input) | 3 | 106 s | 319 s |
-| select | 3 | 63 s | 190 s |
-| sine_full | 1 | 132 s | 132 s |
-| flow | 1 | 100 s | 100 s |
-| wake | 3 | 18 s | 55 s |
-| window | 3 | 13 s | 38 s |
-| powerdown | 2 | 18 s | 37 s |
-| tree | 3 | 10 s | 29 s |
-| bias_startup | 3 | 5 s | 15 s |
-| taps | 3 | 3 s | 9 s |
-| logic | 1 | 3 s | 3 s |
-| planted faults (3 taps runs, 3 window runs, 1 logic run, one LVS check) | 7 | | 30 s, as signoff reports it |
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 76 s (at most 86 s) | 681 s |
+| ramp (16 mismatch samples) | 16 | 54 s (at most 82 s) | 871 s |
+| ripple | 6 | 61 s | 367 s |
+| model (block runs, then the two-tone input) | 3 | 107 s | 320 s |
+| select | 3 | 66 s | 197 s |
+| sine_full | 1 | 140 s | 140 s |
+| flow | 1 | 102 s | 102 s |
+| wake | 3 | 17 s | 52 s |
+| powerdown | 2 | 17 s | 35 s |
+| window | 3 | 10 s | 31 s |
+| tree | 3 | 8 s | 25 s |
+| bias_startup | 3 | 7 s | 21 s |
+| taps | 3 | 3 s | 8 s |
+| logic | 1 | 5 s | 5 s |
+| planted faults (3 taps runs, 3 window runs, 1 logic run, one LVS check) | 7 | | 29 s, as signoff reports it |
 
 Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). Against the CI run of commit 4c89871 (53.0 CPU-minutes before the model, the logic testbench and the flow were added), three changes made room: the co-simulated testbenches run with trtol 20 in place of 7 (7 to 9% less time, each event within 2.3 ns), the select testbench waits 1.4 us per step in place of 2.2 us (each settling time within 0.25 ns), and the tree fault is caught by the DC taps testbench in seconds in place of two runs of sine_half.
 
