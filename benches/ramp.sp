@@ -37,7 +37,7 @@ xbup up_s up vddd 0 sg13g2_buf_1
 xbdn dn_s dn vddd 0 sg13g2_buf_1
 
 * the macro
-xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn vdda vddd 0 onelac_analog
+xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn ibias pda vdda vddd 0 onelac_analog
 
 * Relax the truncation-error tolerance from 7 to 20 for steps of up to 100 ns,
 * which gave the 62 thresholds of a 10 ns run within 0.14 mV. Such a run can

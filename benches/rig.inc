@@ -67,7 +67,7 @@ rsl3 sel_lo3 slo3 2k
 rsl4 sel_lo4 slo4 2k
 
 * the macro
-xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn vdda vddd 0 onelac_analog
+xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn ibias pda vdda vddd 0 onelac_analog
 
 * vectors that the event extractor reads
 .save v(src) v(vin) v(up) v(dn) v(ev_valid) v(ev_up) v(ev_wrap) v(armed) v(ev_time0) v(ev_time1) v(ev_time2) v(ev_time3)

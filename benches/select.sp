@@ -63,7 +63,7 @@ rin src vin 1k
 xbup up_s up vddd 0 sg13g2_buf_1
 xbdn dn_s dn vddd 0 sg13g2_buf_1
 
-xdut vin vrefh vrefl pd shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn vdda vddd 0 onelac_analog
+xdut vin vrefh vrefl pd shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn ibias pda vdda vddd 0 onelac_analog
 
 .control
 set num_threads=1

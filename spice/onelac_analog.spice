@@ -5,7 +5,8 @@
 .include "$ROOT/build/netlist/onelac_window.spice"
 .include "$ROOT/build/netlist/onelac_pdshift.spice"
 
-.subckt onelac_analog vin vrefh vrefl pd sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 up dn vdda vddd vssa
+* ibias and pda are brought out for the matched delay of the clockless variant
+.subckt onelac_analog vin vrefh vrefl pd sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 up dn ibias pda vdda vddd vssa
 
 * power-down request shifted from vddd to vdda
 xshift pd pda vddd vdda vssa onelac_pdshift
