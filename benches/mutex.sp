@@ -99,7 +99,8 @@ while case < 43
   let bad_wrong = bad_wrong gt 0
   echo case $&case r2 $&rise2 s: grant after $&delay s, both $&bad_both, unresolved $&bad_resolve, wrong $&bad_wrong
 
-  * add the case to the totals
+  * add the case to the totals, a case with no grant counting its 1 s in
+  * the resolution time
   let total = $both + bad_both
   set both = "$&total"
   let total = $unresolved + bad_resolve
@@ -107,7 +108,7 @@ while case < 43
   let total = $wrong + bad_wrong
   set wrong = "$&total"
   let total = $resolve
-  let counted = must_grant*(delay lt 1)*delay
+  let counted = must_grant*delay
   if counted > total
     let total = counted
   end
