@@ -5,7 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 
-CELLS := onelac_string onelac_tree onelac_bias onelac_window onelac_pdshift
+CELLS := onelac_string onelac_tree onelac_bias onelac_window onelac_pdshift onelac_delay
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/onelac_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
