@@ -82,24 +82,12 @@ vdelayd vddd vddd_delay 0
 xdelay start done ibias pda vdda_delay vddd_delay 0 onelac_delay
 xbdone done_s done vddd 0 sg13g2_buf_1
 
-
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(vin) v(up) v(dn) v(shi0) v(slo0) v(start) v(done) i(vdelaya) i(vdelayd)
 tran 1n 15.4u 0 5n
 let half = 0.5 * v(vdda)[0]
 let halfd = 0.5 * v(vddd)[0]
-
-* supply current of the delay in power-down, before pd falls at 0.2 us
-let pda_a = -1
-let pdd_a = -1
-meas tran pda_a avg i(vdelaya) from=0.1u to=0.19u
-meas tran pdd_a avg i(vdelayd) from=0.1u to=0.19u
-if pda_a < -0.5 | pdd_a < -0.5
-  let pd_current_na = 1e6
-else
-  let pd_current_na = (pda_a + pdd_a) * 1e9
-end
 
 * source edge of each step, its direction (1 up) and whether sel_lo moves
 compose edges values 3.5u 4.9u 6.3u 7.7u 9.1u 10.5u 11.9u 13.3u 14.7u
@@ -116,6 +104,17 @@ let restart_error_ns = 0
 let fall_ns = 0
 let errors = 0
 let index = 0
+
+* supply current of the delay in power-down, before pd falls at 0.2 us
+let pda_a = -1
+let pdd_a = -1
+meas tran pda_a avg i(vdelaya) from=0.1u to=0.19u
+meas tran pdd_a avg i(vdelayd) from=0.1u to=0.19u
+let pd_current_na = (pda_a + pdd_a) * 1e9
+if pda_a < -0.5 | pdd_a < -0.5
+  let errors = errors + 1
+end
+
 foreach name 15_16 16_15 16_17 17_16 30_31 31_30 1_2 2_1 0_1
   let tstep = edges[index]
   let before = tstep - 5n

@@ -4,17 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {short header, off in pd} 40 -570 0 0 0.2 0.2 {}
+T {short header, off in pd} -250 -590 0 0 0.2 0.2 {}
+T {PMOS mirror 1:1 at l 1u:
+little gate charge kicked
+back when ramp resets} -250 -470 0 0 0.2 0.2 {}
 T {1:1 copy of the
-window's bias diode} 160 -300 0 0 0.2 0.2 {}
-T {PMOS mirror 1:1} 160 -440 0 0 0.2 0.2 {}
-T {timing capacitor} 340 -170 0 0 0.2 0.2 {}
-T {reset switch} 540 -250 0 0 0.2 0.2 {}
-T {holds ramp
-low in pd} 680 -250 0 0 0.2 0.2 {}
-T {threshold inverter} 840 -420 0 0 0.2 0.2 {}
-T {done gated by start} 1040 -560 0 0 0.2 0.2 {}
-T {start inverter} 1540 -520 0 0 0.2 0.2 {}
+window's bias diode} -250 -280 0 0 0.2 0.2 {}
+T {15 x 15 um, 0.34 pF:
+D 185 ns at fast_hot} 260 -80 0 0 0.2 0.2 {}
+T {reset switch, wide
+for a 2 ns restart} 440 -420 0 0 0.2 0.2 {}
+T {holds ramp low in pd} 560 -80 0 0 0.2 0.2 {}
+T {threshold inverter, strong PMOS and weak
+long NMOS: trip 0.70 V at slow_cold and
+1.02 V at fast_hot, so D spreads less} 780 -80 0 0 0.2 0.2 {}
+T {done gated by start, falls at once} 1040 -610 0 0 0.2 0.2 {}
+T {start inverter} 1540 -610 0 0 0.2 0.2 {}
 N -300 -640 1520 -640 {lab=vddd}
 N -300 -600 820 -600 {lab=vdda}
 N -300 -100 1520 -100 {lab=vssa}
@@ -86,7 +91,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 -540 0 0 {name=MH l=0.13u w=1u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -420 0 0 {name=MPD l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -420 0 0 {name=MPC l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -300 0 0 {name=MCN l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 320 -150 0 0 {name=CT model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 -150 0 0 {name=CT model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -250 0 0 {name=MZ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MTP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
