@@ -67,7 +67,7 @@ xdut vin vrefh vrefl pd shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 up dn 
 
 .control
 set num_threads=1
-save v(vdda) v(vddd) v(vin) v(up) v(dn) v(shi0) v(slo0)
+save v(vdda) v(vddd) v(vin) v(up) v(dn) v(shi0) v(slo0) v(vrefh) v(vrefl)
 tran 1n 15.4u 0 5n
 let half = 0.5 * v(vdda)[0]
 let halfd = 0.5 * v(vddd)[0]
@@ -80,6 +80,8 @@ compose lower values 1 1 1 1 1 1 1 1 0
 * A meas that fails keeps the old value of its vector, so each one starts
 * from -1 and is counted as an error if it is still there.
 let settle_ns = 0
+let vrefh_kick_mv = 0
+let vrefl_kick_mv = 0
 let errors = 0
 let index = 0
 foreach name settle_15_16_ns settle_16_15_ns settle_16_17_ns settle_17_16_ns settle_30_31_ns settle_31_30_ns settle_1_2_ns settle_2_1_ns settle_0_1_ns
@@ -171,10 +173,43 @@ foreach name settle_15_16_ns settle_16_15_ns settle_16_17_ns settle_17_16_ns set
     let settle_ns = settle
   end
   echo "$name = $&settle"
+
+  * largest excursion of each reference from its value before the edge
+  let high = -1
+  let highmax = -1
+  let highmin = -1
+  meas tran high find v(vrefh) at=$&before
+  meas tran highmax max v(vrefh) from=$&before to=$&stop
+  meas tran highmin min v(vrefh) from=$&before to=$&stop
+  let low = -1
+  let lowmax = -1
+  let lowmin = -1
+  meas tran low find v(vrefl) at=$&before
+  meas tran lowmax max v(vrefl) from=$&before to=$&stop
+  meas tran lowmin min v(vrefl) from=$&before to=$&stop
+  if high < 0 | highmax < 0 | highmin < 0 | low < 0 | lowmax < 0 | lowmin < 0
+    let errors = errors + 1
+  end
+  let kick = (highmax - high) * 1e3
+  if (high - highmin) * 1e3 > kick
+    let kick = (high - highmin) * 1e3
+  end
+  if kick > vrefh_kick_mv
+    let vrefh_kick_mv = kick
+  end
+  let kick = (lowmax - low) * 1e3
+  if (low - lowmin) * 1e3 > kick
+    let kick = (low - lowmin) * 1e3
+  end
+  if kick > vrefl_kick_mv
+    let vrefl_kick_mv = kick
+  end
   let index = index + 1
 end
 
 echo "settle_ns = $&settle_ns"
+echo "vrefh_kick_mv = $&vrefh_kick_mv"
+echo "vrefl_kick_mv = $&vrefl_kick_mv"
 echo "errors = $&errors"
 .endc
 .end

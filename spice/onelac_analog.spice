@@ -29,4 +29,17 @@ xcibias ibias vssa cparasitic C=10f
 xcpda pda vssa cparasitic C=10f
 
 xwindow vin vth_hi vth_lo ibias pda up dn vdda vssa onelac_window
+
+* Decouple each reference with three 67 x 67 um kit MIM capacitors, 20.2 pF and
+* 13467 um2 a pin, 26934 um2 for both. A select edge draws up to 33 fC from a
+* reference within a nanosecond, a 10.8 mV dip on vrefl through its 200 Ohm
+* feed. 20 pF holds that to about 1.1 mV, so that the edges of two channels on
+* the same pins together move a threshold by less than the quarter LSB at which
+* the other channel is parked.
+xcrefh0 vrefh vssa cap_cmim w=67u l=67u m=1
+xcrefh1 vrefh vssa cap_cmim w=67u l=67u m=1
+xcrefh2 vrefh vssa cap_cmim w=67u l=67u m=1
+xcrefl0 vrefl vssa cap_cmim w=67u l=67u m=1
+xcrefl1 vrefl vssa cap_cmim w=67u l=67u m=1
+xcrefl2 vrefl vssa cap_cmim w=67u l=67u m=1
 .ends onelac_analog
