@@ -62,9 +62,12 @@ def measure(folder):
         # keep the thresholds whose following step the run reached
         reached = t[-1] - shift
         todo = [index for index in range(len(found), len(levels)) if finished or follows[index] < reached]
-        result = ramp_thresholds(t, vectors, START, [levels[index] for index in todo])
-        found += [item._replace(time=item.time - shift) for item in result.thresholds]
-        spurious += result.spurious
+
+        # A run that stops before its first threshold's step has nothing to keep
+        if todo:
+            result = ramp_thresholds(t, vectors, START, [levels[index] for index in todo])
+            found += [item._replace(time=item.time - shift) for item in result.thresholds]
+            spurious += result.spurious
         if not finished:
             resume = follows[len(found) - 1] if found else 0.0
     return found, attempt - 1, spurious
