@@ -9,15 +9,18 @@ CELLS := onelac_string onelac_tree onelac_bias onelac_window onelac_pdshift onel
 	onelac_delay
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/onelac_cosim.so
+HCTRL := build/hctrl/onelac_hctrl.spice
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 STIMULUS := build/benches/ramp_stimulus.inc
 
-.PHONY: all netlists cosim stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings \
+.PHONY: all netlists cosim hctrl stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings clockless \
 	noise kickback source clean
 
-all: netlists cosim stimulus layout
+all: netlists cosim hctrl stimulus layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +31,21 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
 cosim: $(COSIM)
+
+hctrl: $(HCTRL)
+
+# Synthesise the handshake control to kit cells and write it as SPICE. The kit's
+# Verilog models do not parse in Yosys, so the cells come from the Liberty file.
+$(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_celement.sv rtl/onelac_rest.sv onelac/hnetlist.py
+	rm -rf build/hctrl && mkdir -p build/hctrl
+	yosys -q -l build/hctrl/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	    read_verilog -sv rtl/onelac_celement.sv rtl/onelac_rest.sv rtl/onelac_hctrl.sv; \
+	    synth -top onelac_hctrl -flatten; dfflibmap -liberty $(STDCELL_LIB); \
+	    abc -liberty $(STDCELL_LIB); opt_clean; \
+	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	    tee -o build/hctrl/stat.txt stat -liberty $(STDCELL_LIB); \
+	    write_json build/hctrl/onelac_hctrl.json" || { cat build/hctrl/yosys.log; exit 1; }
+	$(PYTHON) -m onelac.hnetlist build/hctrl/onelac_hctrl.json --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
 
 stimulus: $(STIMULUS)
 
@@ -83,6 +101,11 @@ crossings: all
 	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
+
+# The whole clockless macro at every corner, outside CI
+clockless: all
+	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park -j 2 --out build/clockless
+	$(PYTHON) -m onelac.sweep clockless build/clockless --out results/clockless.md
 
 # Datasheet plots: threshold error from the mismatch table, and the model's
 # spectrum from the tt parameters of the last signoff run
