@@ -143,6 +143,32 @@ def crossings(args):
     progress(f"wrote {args.out}: {missed} rows not met")
 
 
+def clockless(args):
+    specs = rows(args.config)
+    lines = ["# Clockless variant, whole circuit", "", origin("make clockless"), "",
+             "The whole clockless macro with its control as kit-cell transistors (extracted window core, other "
+             "cells schematic), at 1 ns steps and reltol 1e-4. Only the runs listed here were made; every other "
+             "row of sweeps/clockless.toml stays open in signoff/pending.", "",
+             "| Row | Where | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|"]
+    missed = 0
+    for folder in args.folders:
+        for row in values(folder):
+            spec = specs.get(row["row"])
+            if spec is None or spec.get("stretch"):
+                continue
+            try:
+                value = float(row["value"])
+            except ValueError:
+                value = None
+            status = "failed to run" if value is None else ("met" if meets(spec, value) else "NOT MET")
+            missed += status != "met"
+            lines.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | "
+                         f"{limit_text(spec)} | {status} |")
+    lines += ["", f"{missed} rows not met." if missed else "Every row listed is met."]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    progress(f"wrote {args.out}: {missed} rows not met")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m onelac.sweep", description="Write a sweep's table.")
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -157,6 +183,11 @@ def main(argv=None):
     command.add_argument("--config", default="sweeps/crossings.toml")
     command.add_argument("--out", required=True)
     command.set_defaults(run=crossings)
+    command = kinds.add_parser("clockless")
+    command.add_argument("folders", nargs="+", help="signoff sim output folders")
+    command.add_argument("--config", default="sweeps/clockless.toml")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=clockless)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -1,0 +1,22 @@
+clockless variant, wake with the input parked beyond an end of the range
+.param vdd=1.2 vddd=1.2
+.include "$ROOT/benches/clockless_rig.inc"
+
+* analog supply
+vvdda vdda 0 {vdd}
+
+* parked below T(0) or above T(31), where one comparator stays high
+.param park=0.09 slope=0 t_stop=6u
+vsrc src 0 pwl(0 {park} {t_release} {park} {t_stop} {park + slope * (t_stop - t_release)})
+rin src vin 1k
+
+.control
+set num_threads=1
+set filetype=binary
+* Hold the step to 1 ns with reltol 1e-4. At 10 ns steps the solver carries
+* the storage nodes of a kit flip-flop to the other state between two points,
+* and the shunt keeps the floating nodes of off stacks defined.
+option reltol=1e-4 rshunt=1e10
+tran 1n 6u 0 1n
+write clockless_park.raw
+.endc

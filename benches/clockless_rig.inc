@@ -1,0 +1,47 @@
+* ONELAC clockless bench rig
+* The bench around the clockless macro: references, reset, power-down and the host.
+* A bench that includes it gives vdda (source vvdda), the input node vin and the stimulus.
+.include "$ROOT/spice/onelac_clockless.spice"
+.param t_release=0.5u pd_after=0 t_assert=1 t_ack=50n
+
+* references through 200 Ohm each, logic supply
+vrh rh 0 0.5
+rrh rh vrefh 200
+vrl rl 0 0.1
+rrl rl vrefl 200
+vvddd vddd 0 {vddd}
+
+* reset, then power-down released at t_release and asserted again at t_assert
+vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
+vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after} {t_assert} {pd_after}
++ {t_assert + 1n} {vddd})
+
+* host: acknowledge t_ack after each request edge, through an RC of 1 pF between
+* kit buffers, so that the acknowledge has the edges of a cell
+xhreq req_host ev_req vddd 0 sg13g2_buf_1
+rhost req_host ack_rc {t_ack / 0.693 / 1p}
+chost ack_rc 0 1p
+xhack ack_mid ack_rc vddd 0 sg13g2_buf_1
+xhout ev_ack ack_mid vddd 0 sg13g2_buf_1
+
+* host inputs, estimated
+cev_req ev_req 0 10f
+cev_up ev_up 0 10f
+cev_lost ev_lost 0 10f
+cev_level0 ev_level0 0 10f
+cev_level1 ev_level1 0 10f
+cev_level2 ev_level2 0 10f
+cev_level3 ev_level3 0 10f
+cev_level4 ev_level4 0 10f
+carmed armed 0 10f
+
+* the macro
+xdut vin vrefh vrefl rst_n pd_req ev_ack ev_req ev_up ev_level0 ev_level1 ev_level2 ev_level3 ev_level4 ev_lost
++ armed vdda vddd 0 onelac_clockless
+
+* vectors that the event extractor reads
+.save v(src) v(vin) v(ev_req) v(ev_ack) v(ev_up) v(ev_lost) v(armed) v(ev_level0) v(ev_level1) v(ev_level2)
++ v(ev_level3) v(ev_level4) v(xdut.sel_hi0) v(xdut.sel_hi1) v(xdut.sel_hi2) v(xdut.sel_hi3) v(xdut.sel_hi4)
++ v(xdut.start) v(xdut.done) v(xdut.inc) v(xdut.dec) v(xdut.en_up) v(xdut.en_dn) v(xdut.up) v(xdut.dn)
++ v(xdut.offer) v(xdut.grant_offer) v(xdut.release_req) v(xdut.grant_release) v(xdut.wake_start) v(xdut.wake_done)
++ v(xdut.watch) v(xdut.grant_watch) v(xdut.grant_step) v(xdut.step) i(vvddd)
