@@ -5,10 +5,17 @@ Decision latch: input races, enable edges, one-sided enable, hold and clear
 * supplies, comparator outputs at vdda and enables at vddd, redrawn for each case
 vsupa vdda 0 {vdd}
 vsupd vddd 0 {vddd}
-vup up 0 pwl(0 0 1n 0)
-vdn dn 0 pwl(0 0 1n 0)
+vup updrive 0 pwl(0 0 1n 0)
+vdn dndrive 0 pwl(0 0 1n 0)
 venup en_up 0 pwl(0 0 1n 0)
 vendn en_dn 0 pwl(0 0 1n 0)
+
+* Add seeded thermal noise to each comparator output so that an exact tie
+* leaves the balance point, which a noiseless run of the symmetric pair never
+* does. 1 mV rms is kT/C of a 4 fF input node at 0 C. A new draw every 40 ps
+* follows that node behind a 10 kohm slow cold driver.
+vnoiseup up updrive dc 0 trrandom(2 40p 0 1m 0)
+vnoisedn dn dndrive dc 0 trrandom(2 40p 0 1m 0)
 
 * cell, each output loaded by one kit inverter
 xdut up dn en_up en_dn inc dec vddd 0 onelac_latch

@@ -4,8 +4,15 @@ Mutual exclusion: request races, withdrawn request and release
 
 * supply and requests, redrawn for each case below
 vsupd vddd 0 {vddd}
-vr1 r1 0 pwl(0 0 1n 0)
-vr2 r2 0 pwl(0 0 1n 0)
+vr1 r1drive 0 pwl(0 0 1n 0)
+vr2 r2drive 0 pwl(0 0 1n 0)
+
+* Add seeded thermal noise to each request so that an exact tie leaves the
+* balance point, which a noiseless run of the symmetric pair never does.
+* 1 mV rms is kT/C of a 4 fF request node at 0 C. A new draw every 40 ps
+* follows that node behind a 10 kohm slow cold driver.
+vnoise1 r1 r1drive dc 0 trrandom(2 40p 0 1m 0)
+vnoise2 r2 r2drive dc 0 trrandom(2 40p 0 1m 0)
 
 * cell, each grant loaded by one kit inverter
 xdut r1 r2 g1 g2 vddd 0 onelac_mutex
