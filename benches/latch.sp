@@ -10,12 +10,20 @@ vdn dndrive 0 pwl(0 0 1n 0)
 venup en_up 0 pwl(0 0 1n 0)
 vendn en_dn 0 pwl(0 0 1n 0)
 
-* Add seeded thermal noise to each comparator output so that an exact tie
-* leaves the balance point, which a noiseless run of the symmetric pair never
-* does. 1 mV rms is kT/C of a 4 fF input node at 0 C. A new draw every 40 ps
-* follows that node behind a 10 kohm slow cold driver.
-vnoiseup up updrive dc 0 trrandom(2 40p 0 1m 0)
-vnoisedn dn dndrive dc 0 trrandom(2 40p 0 1m 0)
+* Add thermal noise to each comparator output so that an exact tie leaves the
+* balance point, which a noiseless run of the symmetric pair never does. Each
+* input gets kT/C of a 4 fF node at 0 C, 1 mV rms, as four tones spread over
+* that node's 4 GHz bandwidth, each drawn for every case from two seeded
+* gaussians. Tones set no breakpoints. Seeded steps of trrandom stopped runs
+* with a timestep too small at request edges.
+vtone1a up uptone1 dc 0 sin(0 0 1.1g 0 0 0)
+vtone1b uptone1 uptone2 dc 0 sin(0 0 2.9g 0 0 0)
+vtone1c uptone2 uptone3 dc 0 sin(0 0 4.7g 0 0 0)
+vtone1d uptone3 updrive dc 0 sin(0 0 6.3g 0 0 0)
+vtone2a dn dntone1 dc 0 sin(0 0 1.1g 0 0 0)
+vtone2b dntone1 dntone2 dc 0 sin(0 0 2.9g 0 0 0)
+vtone2c dntone2 dntone3 dc 0 sin(0 0 4.7g 0 0 0)
+vtone2d dntone3 dndrive dc 0 sin(0 0 6.3g 0 0 0)
 
 * cell, each output loaded by one kit inverter
 xdut up dn en_up en_dn inc dec vddd 0 onelac_latch
@@ -37,6 +45,7 @@ let supply = $supply
 let half = 0.5*supply
 let edge = 30e-12
 let never = 5e-9
+compose tones values 1.1e9 2.9e9 4.7e9 6.3e9
 set both = 0
 set unresolved = 0
 set wrong = 0
@@ -126,6 +135,19 @@ while case < 66
   let enup_b = enup_fall + edge
   let endn_a = endn_rise + edge
   let endn_b = endn_fall + edge
+
+  * draw each tone as two seeded gaussians in quadrature, 0.5 mV rms a tone
+  let draw = sgauss(vector(16))
+  let tone = 0
+  foreach source vtone1a vtone1b vtone1c vtone1d vtone2a vtone2b vtone2c vtone2d
+    let inphase = draw[2*tone]
+    let quadrature = draw[2*tone + 1]
+    let amplitude = 0.5e-3*sqrt(inphase^2 + quadrature^2)
+    let phase = atan(quadrature/inphase)*180/pi + 180*(inphase lt 0)
+    let frequency = tones[tone - 4*floor(tone/4)]
+    alter $source sin = [ 0 $&amplitude $&frequency 0 0 $&phase ]
+    let tone = tone + 1
+  end
   alter @vup[pwl] = [ 0 0 $&up_rise 0 $&up_a $&level $&up_fall $&level $&up_b 0 ]
   alter @vdn[pwl] = [ 0 0 $&dn_rise 0 $&dn_a $&level $&dn_fall $&level $&dn_b 0 ]
   alter @venup[pwl] = [ 0 0 $&enup_rise 0 $&enup_a $&supply $&enup_fall $&supply $&enup_b 0 ]

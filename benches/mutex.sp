@@ -7,12 +7,20 @@ vsupd vddd 0 {vddd}
 vr1 r1drive 0 pwl(0 0 1n 0)
 vr2 r2drive 0 pwl(0 0 1n 0)
 
-* Add seeded thermal noise to each request so that an exact tie leaves the
-* balance point, which a noiseless run of the symmetric pair never does.
-* 1 mV rms is kT/C of a 4 fF request node at 0 C. A new draw every 40 ps
-* follows that node behind a 10 kohm slow cold driver.
-vnoise1 r1 r1drive dc 0 trrandom(2 40p 0 1m 0)
-vnoise2 r2 r2drive dc 0 trrandom(2 40p 0 1m 0)
+* Add thermal noise to each request so that an exact tie leaves the
+* balance point, which a noiseless run of the symmetric pair never does. Each
+* input gets kT/C of a 4 fF node at 0 C, 1 mV rms, as four tones spread over
+* that node's 4 GHz bandwidth, each drawn for every case from two seeded
+* gaussians. Tones set no breakpoints. Seeded steps of trrandom stopped runs
+* with a timestep too small at request edges.
+vtone1a r1 r1tone1 dc 0 sin(0 0 1.1g 0 0 0)
+vtone1b r1tone1 r1tone2 dc 0 sin(0 0 2.9g 0 0 0)
+vtone1c r1tone2 r1tone3 dc 0 sin(0 0 4.7g 0 0 0)
+vtone1d r1tone3 r1drive dc 0 sin(0 0 6.3g 0 0 0)
+vtone2a r2 r2tone1 dc 0 sin(0 0 1.1g 0 0 0)
+vtone2b r2tone1 r2tone2 dc 0 sin(0 0 2.9g 0 0 0)
+vtone2c r2tone2 r2tone3 dc 0 sin(0 0 4.7g 0 0 0)
+vtone2d r2tone3 r2drive dc 0 sin(0 0 6.3g 0 0 0)
 
 * cell, each grant loaded by one kit inverter
 xdut r1 r2 g1 g2 vddd 0 onelac_mutex
@@ -31,6 +39,7 @@ let supply = $supply
 let half = 0.5*supply
 let edge = 30e-12
 let release = 2.6e-9
+compose tones values 1.1e9 2.9e9 4.7e9 6.3e9
 set both = 0
 set unresolved = 0
 set wrong = 0
@@ -59,6 +68,19 @@ while case < 43
   let fall1_end = fall1 + edge
   let rise2_end = rise2 + edge
   let fall2_end = fall2 + edge
+
+  * draw each tone as two seeded gaussians in quadrature, 0.5 mV rms a tone
+  let draw = sgauss(vector(16))
+  let tone = 0
+  foreach source vtone1a vtone1b vtone1c vtone1d vtone2a vtone2b vtone2c vtone2d
+    let inphase = draw[2*tone]
+    let quadrature = draw[2*tone + 1]
+    let amplitude = 0.5e-3*sqrt(inphase^2 + quadrature^2)
+    let phase = atan(quadrature/inphase)*180/pi + 180*(inphase lt 0)
+    let frequency = tones[tone - 4*floor(tone/4)]
+    alter $source sin = [ 0 $&amplitude $&frequency 0 0 $&phase ]
+    let tone = tone + 1
+  end
   alter @vr1[pwl] = [ 0 0 $&rise1 0 $&rise1_end $&supply $&fall1 $&supply $&fall1_end 0 ]
   alter @vr2[pwl] = [ 0 0 $&rise2 0 $&rise2_end $&supply $&fall2 $&supply $&fall2_end 0 ]
   save v(g1) v(g2)
