@@ -146,3 +146,64 @@ Review of the first cut
      - moderate
      - The datasheet gives the kickback and the highest source impedance at which sine_half still passes. Over the half periods the worst kick is -24.0 mV at fast_hot, at multi-bit steps (k 8 to 7, 17 to 16), and it settles within 0.5 mV in 14 ns. Every sine_half run below 300 kOhm that ran passed, and the first failure was at 300 kOhm (fast_hot, upper half).
      - `make kickback` (results/kickback.md) and `make source` (results/source_impedance.md), outside CI
+
+Review of the finished specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Every solver stop of the ramp named node vrefh, which had only junction capacitance. sine_half with 4 mismatch samples at slow_cold stopped in sample 2.
+     - moderate
+     - Three 67 x 67 um kit MIM capacitors (20.2 pF) on each reference inside the macro. The worst excursion at a select edge falls from 2.46 to 0.59 mV on vrefh and from 10.78 to 1.09 mV on vrefl at tt. The stops are not cured: ngspice names the first node of the deck that is not a source (swapping the two reference sources moves the name to vrefl), and every stop follows a step in which a comparator output starts to switch. Three recorded attempts (wire loads on up and dn, 50 fF on the output stages' supply, solver settings) moved the stops without removing them, so the ramp keeps its resume path (doc/failures.rst).
+     - select (vrefh_kick_mv and vrefl_kick_mv); ramp (resumed_runs)
+
+Review of the second phase plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The clamps spin or lock the clockless loop: below T(0) the lower comparator stays high for 8 us of each period.
+     - serious
+     - onelac_hctrl holds en_dn low at k = 0 and en_up low at k = 31, and its quiet watch waits behind the same enables, so an input beyond either end still arms.
+     - clockless_sine_half both halves and clockless_park at 0.09 V and 0.51 V in sweeps/clockless.toml, outside CI; results/clockless.md lists the runs made, and the rest stand in signoff/pending
+   * - 19
+     - A delay from a copy of the bias current cannot meet its window at every corner.
+     - serious
+     - The matched delay's threshold inverter is skewed (4u/0.13u PMOS over a 0.15u/8u NMOS), so that it trips higher where the current is higher. D is 185, 241 and 294 ns at fast_hot, tt and slow_cold, a spread of 1.59 against the bias current's 2.1.
+     - delay_margin at every corner and delay_margin_mismatch (4 samples at fast_hot), delay_max, delay_restart; the planted fault delay_cap_third
+   * - 20
+     - Loading or dropping an event was an unarbitrated choice, so a late acknowledge could load mixed bits.
+     - serious
+     - onelac_mutex decides between the loop's offer and the host's release. The output register keeps parity bits of loads, releases and acknowledges, so every handshake changes one bit.
+     - mutex_both, mutex_unresolved and mutex_resolve at every corner; the acknowledge swept across the step edge has no bench yet (signoff/pending)
+   * - 21
+     - The lost-event flag was not bundled with an event, so a gap could pass unflagged.
+     - serious
+     - A sticky flag is set by every offer that finds the register full and is loaded into ev_lost with the next delivered event.
+     - the slow-host bench is not built yet (signoff/pending); onelac/clockless.py holds its gap check
+   * - 22
+     - The quiet-current limit was below the cells' leakage.
+     - moderate
+     - Quiet is judged by edges on the control nodes and by the vddd current against the Liberty leakage sum of the cells.
+     - the quiet bench is not built yet (signoff/pending)
+   * - 23
+     - The clockless flow row could not run, and would pass with nothing timed.
+     - moderate
+     - onelac_hctrl is kit cells only, each C-element a majority gate of kit cells; the latch, the mutex and the delay are analog cells of the core.
+     - the flow row comes with the clockless logic testbench and model (signoff/pending)

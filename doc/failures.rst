@@ -164,3 +164,66 @@ The first logic testbench crashed vvp (segmentation fault) on any case file with
 Cause: a variable declared inside a ``while`` body that ``continue`` skipped twice, for vvp. Verilator's ``$sscanf`` returns -1 whenever the format ends in ``%s``.
 
 Fix: the variable is declared at function scope, and the testbench splits each line into words and checks their digits itself, which behaves the same in Icarus and Verilator.
+
+Mutex filter floating with both requests low
+--------------------------------------------
+
+The first onelac_mutex had an NMOS-source filter behind each NAND output and one inverter to the grant. With both requests low the filter output floated, so a grant could drift high.
+
+Cause: in that form both filter devices are off when the two NAND outputs are equal and high.
+
+Fix: the filter is a PMOS whose source is the other NAND output, with a minimum NMOS to ground, followed by two inverters. Both grants are driven low whenever the NAND outputs agree.
+
+Decision latch set by dn after up fell
+--------------------------------------
+
+With up set and then falling while the enables were high, a later dn could set dec beside the held inc.
+
+Cause: the latch's mutex released its first grant when up fell, while the set-reset latch behind it still held inc.
+
+Fix: each request is up AND en_up AND NOT dec (dn AND en_dn AND NOT inc), so a held output blocks the other side until both enables fall.
+
+Exact tie of the arbiters at slow_cold
+--------------------------------------
+
+In the mutex and latch testbenches the case with both requests at the same instant gave no grant within the run at slow_cold. The 5 ps cases resolved in 0.33 and 0.89 ns.
+
+Cause: a noiseless simulation of a symmetric pair stays at its balance point, and only rounding error can push it off. The regeneration time constant is about 80 ps at ss, 0 C and 1.08 V, twice that at tt. Larger feedback devices (2u, with a 4u request device) halved it but could not break the tie.
+
+Fix: both testbenches add seeded noise of 1 mV rms in series with each request, the kT/C of a 4 fF node, as four tones between 1.1 and 6.3 GHz. Random steps from trrandom stopped runs on the time step at the request edges, and the tones set no breakpoints. The tie now resolves in 0.72 ns (mutex) and 1.19 ns (latch) at slow_cold, and every other case keeps its outcome.
+
+Matched delay short at fast_hot and after a restart
+---------------------------------------------------
+
+The first onelac_delay, an inverter at half of vdda behind a 1:1 copy of the window's current and a 17 x 17 um capacitor, gave D of 142, 218 and 301 ns, so its margin over the select path was 37.6 ns at fast_hot. A later version restarted 2 ns after start fell and came out 4.8 ns longer than after a rest at slow_cold, and with a 14 x 14 um capacitor one mismatch sample at fast_hot kept only 35.0 ns of margin.
+
+Cause: the bias current spreads 2.1 times over the corners while the threshold followed only vdda. At the restart, the PMOS copy leaves triode as the capacitor resets from vdda and kicks its gate charge into the mirror node. Under mismatch the select path of one sample grows from 104 to 126 ns.
+
+Fix: the threshold inverter is skewed (4u/0.13u PMOS over a 0.15u/8u NMOS), so that it trips near 0.70 V at slow_cold and 1.02 V at fast_hot, the mirror is 1 um long, and the capacitor is 15 x 15 um. D is 185, 241 and 294 ns, the restart error at most 1.7 ns, and the least margin 56.2 ns (fast_hot, sample 2).
+
+Wake ring of the clockless control never counted
+------------------------------------------------
+
+In the first transistor run of the handshake control the wake delay restarted over and over, the settle count never ended, and the enables never rose.
+
+Cause: the ring restarted through a kit delay cell fed by wake_done. The matched delay ends done within a nanosecond of start falling, and the kit's delay cell swallows a pulse that short, so the delayed copy never rose, the counter's clock never fell, and the delay was started again before its capacitor had discharged.
+
+Fix: a rest phase, a C-element of wake_done and its own copy through four delay cells, holds wake_start low for the delay line whatever the width of wake_done. The counter counts the ends of the rest phase, the quiet watch requests the mutex during it, and the loop holds its enables low for the same line after start falls. The same run then counted four delays and armed after two quiet watches.
+
+Kit flip-flops change state between time points
+-----------------------------------------------
+
+With the control as kit cells and the analog core, the runs stopped with "timestep too small" within 2 us, and the settle counter's flip-flops changed state with no edge on their clock or reset, in a single time point in which every storage node of the cell jumped.
+
+Cause: at steps of 10 ns the capacitance of a flip-flop's storage nodes (about 1 fF) holds them far less than the conductance of its devices, and in the step where the matched delay trips the solver converges to the cell's other stable state. The stops in the control alone came at the floating node between two off devices of a stack.
+
+Fix: the whole-circuit clockless testbenches run with a 1 ns maximum step, reltol 1e-4 and a 1e10 Ohm shunt on every node. The wake run then counted and armed correctly, but still stopped at a comparator edge as the ramp does (vrefl named, 1.96 us at tt); 4 us runs with gmin 1e-10, the Sparse solver, trtol 1 or trap integration stopped as well, and one with abstol 1e-13 and chgtol 1e-16 ran to its end. With those settings a run costs about 5 CPU-minutes for each microsecond simulated at tt, which puts the whole-circuit rows outside CI (signoff/pending). The same 4 us deck with the window core as its schematic ran to its end with the default abstol, so the stop depends on the extracted core.
+
+Ramp sample stopped before its first threshold
+----------------------------------------------
+
+With the reference capacitors, ramp samples 7 and 11 stopped before their first threshold (0.066 and 11.11 us), and onelac/rampbench.py failed the testbench with "select bits never go high".
+
+Cause: the resume path expected at least one completed threshold to resume from.
+
+Fix: a run that stops before its first threshold keeps nothing and is resumed from the start with the next shorter step. Both samples then completed, with two and one resumes.
