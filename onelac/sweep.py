@@ -145,9 +145,9 @@ def crossings(args):
 
 def clockless(args):
     specs = rows(args.config)
-    lines = ["# Clockless variant, whole circuit", "", origin("make clockless"), "",
+    lines = ["# Clockless variant, whole circuit", "", origin(args.command), "",
              "The whole clockless macro with its control as kit-cell transistors (extracted window core, other "
-             "cells schematic), at 1 ns steps and reltol 1e-4. Only the runs listed here were made; every other "
+             "cells schematic), at 1 ns steps, reltol 1e-4 and abstol 1e-13. Only the runs listed here were made; every other "
              "row of sweeps/clockless.toml stays open in signoff/pending.", "",
              "| Row | Where | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|"]
     missed = 0
@@ -186,6 +186,7 @@ def main(argv=None):
     command = kinds.add_parser("clockless")
     command.add_argument("folders", nargs="+", help="signoff sim output folders")
     command.add_argument("--config", default="sweeps/clockless.toml")
+    command.add_argument("--command", default="make clockless", help="the commands that made the runs")
     command.add_argument("--out", required=True)
     command.set_defaults(run=clockless)
     args = parser.parse_args(argv)
