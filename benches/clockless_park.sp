@@ -6,7 +6,7 @@ clockless variant, wake with the input parked beyond an end of the range
 vvdda vdda 0 {vdd}
 
 * parked below T(0) or above T(31), where one comparator stays high
-.param park=0.09 slope=0 t_stop=6u
+.param park=0.09 slope=0 t_stop=10.5u
 vsrc src 0 pwl(0 {park} {t_release} {park} {t_stop} {park + slope * (t_stop - t_release)})
 rin src vin 1k
 
@@ -18,6 +18,6 @@ set filetype=binary
 * between two points, and with the default abstol the run stops at a
 * comparator edge; the shunt keeps the floating nodes of off stacks defined.
 option reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e10
-tran 1n 6u 0 1n
+tran 1n 10.5u 0 1n
 write clockless_park.raw
 .endc

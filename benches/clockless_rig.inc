@@ -16,11 +16,15 @@ vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
 vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after} {t_assert} {pd_after}
 + {t_assert + 1n} {vddd})
 
-* host: acknowledge t_ack after each request edge, through an RC of 1 pF between
-* kit buffers, so that the acknowledge has the edges of a cell
+* host: acknowledge t_ack after each request rises, through an RC of 1 pF
+* between kit buffers, so that the acknowledge has the edges of a cell. The RC
+* is emptied as soon as the request falls, so that every acknowledge takes the
+* whole t_ack whatever the last handshake left on the capacitor.
 xhreq req_host ev_req vddd 0 sg13g2_buf_1
+xhreqn req_host_n ev_req vddd 0 sg13g2_inv_1
 rhost req_host ack_rc {t_ack / 0.693 / 1p}
 chost ack_rc 0 1p
+xhclear ack_rc req_host_n 0 0 sg13_lv_nmos w=1u l=0.13u
 xhack ack_mid ack_rc vddd 0 sg13g2_buf_1
 xhout ev_ack ack_mid vddd 0 sg13g2_buf_1
 

@@ -196,12 +196,12 @@ Review of the second phase plan
      - The lost-event flag was not bundled with an event, so a gap could pass unflagged.
      - serious
      - A sticky flag is set by every offer that finds the register full and is loaded into ev_lost with the next delivered event.
-     - the slow-host bench is not built yet (signoff/pending); onelac/clockless.py holds its gap check
+     - clockless_slowhost in sweeps/clockless.toml, outside CI: a host that acknowledges 2 us late on the rising quarter period of the 20 kHz sine, every gap checked against ev_lost by onelac/clockless.py; results/clockless.md lists the runs made
    * - 22
      - The quiet-current limit was below the cells' leakage.
      - moderate
      - Quiet is judged by edges on the control nodes and by the vddd current against the Liberty leakage sum of the cells.
-     - the quiet bench is not built yet (signoff/pending)
+     - the quiet bench is not built yet (signoff/pending); the kit's fast Liberty is characterised at -40 C, so the leakage bound at 100 C is still to be chosen
    * - 23
      - The clockless flow row could not run, and would pass with nothing timed.
      - moderate
