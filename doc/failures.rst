@@ -227,3 +227,21 @@ With the reference capacitors, ramp samples 7 and 11 stopped before their first 
 Cause: the resume path expected at least one completed threshold to resume from.
 
 Fix: a run that stops before its first threshold keeps nothing and is resumed from the start with the next shorter step. Both samples then completed, with two and one resumes.
+
+Host of the clockless rig faster than set
+-----------------------------------------
+
+The first slow-host run delivered 11 events in 12.5 us with the acknowledge set to 2 us, and only the first took 2 us.
+
+Cause: the host's RC was charged only to the buffer's threshold when the acknowledge rose, and it fell back just below it when the request fell, so each later request started from there and reached the threshold within a few hundred ns.
+
+Fix: a kit NMOS empties the RC while the request is low, so every acknowledge takes the whole delay.
+
+Parked wake run too short at slow_cold
+--------------------------------------
+
+With the input parked at 0.09 V or 0.51 V, the 6 us runs at slow_cold ended before armed rose, and the testbench failed with "armed never rises".
+
+Cause: at slow_cold the wake takes four delays of 294 ns, then a walk of 16 levels from k = 16 at about 300 ns a step, then two quiet watches, about 6.6 us after the release.
+
+Fix: the parked runs last 10.5 us, past the row's limit of 10 us, so that a run that does not arm fails the row by its figure.

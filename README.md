@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 067a71c on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/onelac.toml and signoff/window.toml. Both ended in SIGNOFF PASS, with nothing open in signoff/pending. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
+The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml. All three ended in SIGNOFF PASS. signoff/pending lists only parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout), and no row of a configuration. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below were taken from the CI run of commit 067a71c on 2026-12-22: `.
 | Extra events, the same (sine_extra) | at most 0 events | 0 | 0 | every corner | sine_half |
 | Missed events, one whole period through both clamps (period_missed) | at most 0 events | 0 | 0 | tt | sine_full |
 | Extra events, the same (period_extra) | at most 0 events | 0 | 0 | tt | sine_full |
-| Worst of the 62 thresholds against ideal, slow ramp, untrimmed, 16 mismatch samples (threshold) | at most 6.25 mV | 1.952 mV | 4.298 mV | tt, sample 7 | ramp |
+| Worst of the 62 thresholds against ideal, slow ramp, untrimmed, 16 mismatch samples (threshold) | at most 6.25 mV | 1.927 mV | 4.323 mV | tt, sample 7 | ramp |
 | Extra events under 50 mVpp at 1 MHz and 20 mVpp at 25 MHz on vdda (ripple_extra) | at most 0 events | 0 | 0 | every corner | ripple |
 | Power-down release to the first correct event (wake) | at most 10 us | 7.448 us | 2.552 us | slow_cold | wake |
 | Bias start-up from zero to within 2%, loaded by the window (bias_startup) | at most 2 us | 0.1516 us | 1.848 us | slow_cold | bias_startup |
@@ -54,7 +54,7 @@ The figures below were taken from the CI run of commit 067a71c on 2026-12-22: `.
 | Extra events, 1 MHz ripple walked across the clock period (ripple_sweep_extra) | at most 0 events | 0 | 0 | every corner | ripple |
 | Missed events, the same (ripple_sweep_missed) | at most 0 events | 0 | 0 | every corner | ripple |
 | Power-down current after a run, vddd at 1.08 V (powerdown_low_vddd) | at most 0.5 uA | 0.1017 uA | 0.3983 uA | fast_hot | powerdown |
-| Power-down current from a cold start (powerdown_cold) | at most 0.5 uA | 0.09583 uA | 0.4042 uA | fast_hot | powerdown |
+| Power-down current from a cold start (powerdown_cold) | at most 0.5 uA | 0.09604 uA | 0.404 uA | fast_hot | powerdown |
 | Power-down current from a cold start, vddd at 1.08 V (powerdown_cold_low_vddd) | at most 0.5 uA | 0.09624 uA | 0.4038 uA | fast_hot | powerdown |
 | Tree settling to 0.5 mV, select 15 to 16, schematic (tree_settle) | at most 150 ns | 83.84 ns | 66.16 ns | slow_cold | tree |
 | Tree settling to 0.5 mV, select 16 to 15, schematic (tree_settle_down) | at most 150 ns | 93.61 ns | 56.39 ns | slow_cold | tree |
@@ -70,27 +70,31 @@ The figures below were taken from the CI run of commit 067a71c on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run took 497 s of wall time on 8 cores and 50.6 CPU-minutes (50.1 user and 0.5 system, as `time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 76 minutes of wall time, inside CI's 120. The same run of commit b23171f, before the code was tidied without a change of figures, took 498 s and 52.2 CPU-minutes. The time of each testbench in that run is below, from the start and end of each run's files; the runs shared the 8 cores, with no other load on the machine.
+The CI run took 723 s of wall time on 8 cores and 53.7 CPU-minutes (53.3 user and 0.5 system, as `/usr/bin/time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 81 minutes of wall time, inside CI's 120. Four to five whole-circuit clockless runs of the sweep below shared the machine during that CI run, so its wall time, and the time of each testbench below, taken from the start and end of each run's files, are longer than on an idle machine. The clocked testbenches are the same as in the CI run of commit 067a71c (50.6 CPU-minutes, 497 s on an idle machine) but for the reference capacitors; the clockless block testbenches add about 9 CPU-minutes.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 76 s (at most 86 s) | 681 s |
-| ramp (16 mismatch samples) | 16 | 54 s (at most 82 s) | 871 s |
-| ripple | 6 | 61 s | 367 s |
-| model (block runs, then the two-tone input) | 3 | 107 s | 320 s |
-| select | 3 | 66 s | 197 s |
-| sine_full | 1 | 140 s | 140 s |
-| flow | 1 | 102 s | 102 s |
-| wake | 3 | 17 s | 52 s |
-| powerdown | 2 | 17 s | 35 s |
-| window | 3 | 10 s | 31 s |
-| tree | 3 | 8 s | 25 s |
-| bias_startup | 3 | 7 s | 21 s |
-| taps | 3 | 3 s | 8 s |
+| ramp (16 mismatch samples) | 16 | 91 s (at most 156 s) | 1462 s |
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 101 s (at most 121 s) | 906 s |
+| ripple | 6 | 86 s | 517 s |
+| delay (clockless, 4 mismatch samples at fast_hot) | 7 | 64 s (at most 118 s) | 449 s |
+| model (block runs, then the two-tone input) | 3 | 142 s | 426 s |
+| sine_full | 1 | 208 s | 208 s |
+| flow | 1 | 156 s | 156 s |
+| select | 3 | 39 s | 116 s |
+| wake | 3 | 27 s | 81 s |
+| latch (clockless) | 3 | 26 s | 79 s |
+| powerdown | 2 | 28 s | 55 s |
+| window | 3 | 16 s | 49 s |
+| tree | 3 | 12 s | 37 s |
+| mutex (clockless) | 3 | 11 s | 34 s |
+| window core alone (window.toml) | 3 | 10 s | 31 s |
+| bias_startup | 3 | 8 s | 24 s |
+| taps | 3 | 4 s | 11 s |
+| delay_alone (clockless) | 3 | 2 s | 6 s |
 | logic | 1 | 5 s | 5 s |
-| planted faults (3 taps runs, 3 window runs, 1 logic run, one LVS check) | 7 | | 29 s, as signoff reports it |
 
-Seven of the 16 ramp samples of that run stopped short once or twice and were resumed (doc/failures.rst gives the cause that is known). Against the CI run of commit 4c89871 (53.0 CPU-minutes before the model, the logic testbench and the flow were added), three changes made room: the co-simulated testbenches run with trtol 20 in place of 7 (7 to 9% less time, each event within 2.3 ns), the select testbench waits 1.4 us per step in place of 2.2 us (each settling time within 0.25 ns), and the tree fault is caught by the DC taps testbench in seconds in place of two runs of sine_half.
+Eight of the 16 ramp samples of that run stopped short once or more and were resumed (six once, one twice, one four times), against seven before the reference capacitors. The capacitors cut each reference's largest excursion at a select edge to 0.59 mV on vrefh and 1.09 mV on vrefl at tt (0.86 and 1.42 mV at fast_hot), from 2.46 and 10.78 mV without them, but they did not cure the stops, so the ramp keeps its resume path and no testbench was given a longer step. Three recorded attempts on the cause are in doc/failures.rst and the design review's finding 17. The ramp's 16 samples at tt took 759.6 CPU-seconds before the capacitors and 885.9 after, in runs made outside CI.
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
@@ -141,6 +145,91 @@ The control logic has its own testbench, run by `python3 -m onelac.logicbench` a
 
 The logic is taken through the stock OpenROAD flow for sg13g2_stdcell at 8 MHz by onelac/flow.py, the `flow` testbench, with the configuration and constraints in flow/. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The datasheet gives its figures.
 
+## Clockless variant
+
+onelac_clockless (spice/onelac_clockless.spice) is the same analog core with a handshake control in place of the clocked one, so no clock is in the loop. A decision latch takes the first comparator output to rise, the control steps the level register and the trees, and a matched delay on the comparators' own bias line stands in for the blanking. Each event leaves by a four-phase handshake with bundled data, and the host stamps it on ev_req. Between events no node of the control switches.
+
+```
+ up ──▶┌──────────────┐ inc ┌──────────────────────┐ sel_hi, sel_lo ──▶ trees, window ──▶ up, dn
+       │ onelac_latch │────▶│ onelac_hctrl         │
+ dn ──▶│              │ dec │ (kit cells only)     │── ev_req ───────────▶ host
+       └──────────────┘────▶│ level register,      │◀─ ev_ack ──────────── host
+          ▲ en_up, en_dn    │ output register,     │── ev_level, ev_up, ev_lost, armed ──▶
+          └─────────────────│ wake sequence        │
+                            │                      │── start ──▶ onelac_delay ── done ──▶
+             onelac_mutex ◀▶│ step / quiet watch   │── wake_start ──▶ onelac_delay ── wake_done ──▶
+             onelac_mutex ◀▶│ offer / release      │      (both on the window's ibias line)
+                            └──────────────────────┘
+```
+
+One loop cycle runs as follows. With the enables high, the first of up and dn to rise sets inc or dec. The step request wins its mutex against the quiet watch, start rises, the level register steps k, the selects follow and both enables fall, which clears the latch. When done rises a time D later, start falls, and the enables rise again after a line of four kit delay cells, which gives the delay's capacitor time to discharge. en_dn stays low at k = 0 and en_up at k = 31, as the clocked control ignores dn and up there. A comparator that still sees the input outside the new window sets the latch at once, so a loop that falls behind catches up by itself.
+
+Each armed step is then offered to the output register through the second mutex, against the host's release. If the register is free, the event is loaded and ev_req rises after a kit delay cell. If it is still full, the event is dropped and a sticky flag is set, which is loaded as ev_lost with the next delivered event, so you read it with the event that follows the gap. The output register keeps one parity bit each for loads, releases and acknowledges, so each handshake changes one bit and the flags derived from them cannot glitch.
+
+After pd falls, the wake delay runs four times for the bias to settle while the level is held at 16. The loop then tracks with events off, and armed rises after two quiet watches in a row, each one wake delay with no step. The watch is gated by the same enables, so an input parked beyond either end still arms.
+
+| Port of onelac_clockless | Direction | Meaning |
+|---|---|---|
+| vin, vrefh, vrefl | in | analog input and references, as in onelac_analog |
+| rst_n | in | asynchronous reset, vddd level |
+| pd | in | power-down request, vddd level, 1 = off |
+| ev_ack | in | host acknowledge |
+| ev_req | out | request, rises when the event's fields are valid |
+| ev_up, ev_level0..4 | out | direction and level, held from ev_req rising until ev_ack rises |
+| ev_lost | out | at least one event was dropped between the last delivered event and this one |
+| armed | out | events enabled |
+| vdda, vddd, vssa | supply | analog supply, logic supply, ground |
+
+| Cell | View | Contents |
+|---|---|---|
+| onelac_latch | xschem, cells/ | two set-reset latches behind a mutual exclusion with a metastability filter, each request blocked by the other's held output |
+| onelac_mutex | xschem, cells/ | cross-coupled NAND pair with a PMOS metastability filter and two inverters to each grant |
+| onelac_delay | xschem, cells/ | 15 x 15 um MIM capacitor charged by a 1:1 copy of the window's current, reset while start is low, into an inverter skewed to trip higher where the current is higher |
+| onelac_hctrl | SystemVerilog, rtl/ | handshake control, level and output registers, wake sequence, in kit cells only; each C-element is a majority gate of kit cells with its output fed back |
+
+`make hctrl` synthesises rtl/onelac_hctrl.sv with Yosys to the kit's cells (Liberty at typical) and onelac/hnetlist.py writes build/hctrl/onelac_hctrl.spice, with each instance's pins in the order of the kit's SPICE netlist and the supplies appended. The control is 114 cells, about 1300 transistors, 23 of them flip-flops. Every testbench of the clockless variant simulates those cells as transistors with the kit's cell netlists, never a zero-delay model.
+
+### Results of the clockless variant
+
+The block rows below are from `signoff run signoff/clockless.toml --only spec` at commit c9d6d39, every row at the three corners of the locked limits. The delay testbench drives the whole analog core with the extracted window, steps the selects as select.sp does and starts the delay on the same edge. The mutex and latch testbenches add 1 mV rms of seeded noise to each request, the kT/C of a 4 fF node, because a noiseless simulation leaves an exact tie at its balance point for good.
+
+| Row | Limit | Result | Margin | Worst at | Testbench |
+|---|---|---|---|---|---|
+| Mutex, both grants in one race, -100 to +100 ps in 5 ps steps (mutex_both) | at most 0 cases | 0 | 0 | every corner | mutex |
+| Mutex, no grant within 2 ns (mutex_unresolved) | at most 0 cases | 0 | 0 | every corner | mutex |
+| Mutex, a grant left high or moved by a withdrawn request (mutex_wrong) | at most 0 cases | 0 | 0 | every corner | mutex |
+| Mutex, later request to a grant (mutex_resolve) | at most 2 ns | 0.717 ns | 1.28 ns | slow_cold, exact tie | mutex |
+| Latch, inc and dec together (latch_both) | at most 0 cases | 0 | 0 | every corner | latch |
+| Latch, no decision within 2 ns (latch_unresolved) | at most 0 cases | 0 | 0 | every corner | latch |
+| Latch, an illegal outcome (latch_wrong) | at most 0 cases | 0 | 0 | every corner | latch |
+| Latch, input edge to inc or dec (latch_resolve) | at most 2 ns | 1.185 ns | 0.815 ns | slow_cold, exact tie | latch |
+| Latch, both enables low to inc and dec low (latch_clear) | at most 2 ns | 0.321 ns | 1.68 ns | slow_cold | latch |
+| D less the select edge to correct outputs (delay_margin) | at least 40 ns | 80.8 ns | 40.8 ns | fast_hot | delay |
+| The same, 4 mismatch samples (delay_margin_mismatch) | at least 40 ns | 56.2 ns | 16.2 ns | fast_hot, sample 2 | delay |
+| Longest D (delay_max) | at most 400 ns | 294.4 ns | 105.6 ns | slow_cold | delay |
+| D restarted 2 ns after start fell, against D after a rest (delay_restart) | at most 5 ns | 1.71 ns | 3.29 ns | slow_cold | delay |
+| Steps with a wrong output or a failed measure (delay_errors) | at most 0 cases | 0 | 0 | every corner | delay |
+| D on the bias generator and window alone (delay_floor) | at least 144 ns | 184.4 ns | 40.4 ns | fast_hot | delay_alone |
+
+D is 185, 241 and 294 ns at fast_hot, tt and slow_cold. The planted fault tests/faults/delay_cap_third.patch draws the delay's capacitor at a third of its area, and delay_floor must fail on it.
+
+The whole-circuit rows are in sweeps/clockless.toml and run outside CI with `make clockless`. With the control as transistors a run must hold 1 ns steps, reltol 1e-4 and abstol 1e-13 (doc/failures.rst gives why), and it then costs 2.4 to 5.3 CPU-minutes for each microsecond simulated at tt, so those rows at every corner (about 640 us simulated) would take 25 to 55 CPU-hours against CI's 60 CPU-minutes. results/clockless.md gives the runs made so far, and every row not run stands in signoff/pending.
+
+The whole-circuit runs made so far are below, each with `signoff sim sweeps/clockless.toml BENCH --corner CORNER --samples 0` on the netlists of commit 38159e9 (the circuit has not changed since commit 8b56075), extracted window core and the other cells as schematics. results/clockless.md lists them row by row. The latency, wake and parked runs had the host of the earlier rig, whose acknowledge came within 50 ns of ev_req and fell with it; commit 38159e9 empties the host's delay when the request falls, which only the slow host depends on.
+
+| Row | Limit | tt | slow_cold | fast_hot | Testbench |
+|---|---|---|---|---|---|
+| Crossing to ev_req at 12.57 mV/us (clockless_latency) | at most 250 ns | 153.6 ns | 177.9 ns | 179.3 ns | clockless_latency |
+| Missed and extra events, three crossings of that ramp | at most 0 | 0 and 0 | 0 and 0 | 0 and 0 | clockless_latency |
+| Latch decision to the enables high again (loop_cycle_ns) | at most 450 ns | 244.9 ns | 299.7 ns | 188.2 ns | clockless_latency |
+| Release to the first correct event, wake stimulus (clockless_wake_first) | at most 10 us | 5.15 us | 5.19 us | 5.05 us | clockless_wake |
+| Wrong events at wake (clockless_wake_wrong) | at most 0 | 0 | 0 | 0 | clockless_wake |
+| Release to armed, input parked at 0.09 V and 0.51 V (clockless_park_armed) | at most 10 us | 5.38 and 5.13 us | PARK_SLOW | 4.17 and 3.98 us | clockless_park |
+| Wrong events, input parked beyond either end (clockless_park_wrong) | at most 0 | 0 | PARK_SLOW_WRONG | 0 | clockless_park |
+| Slow host, 2 us acknowledge: wrong events, unflagged gaps, false flags, missed steps of the level trace | at most 0 each | SLOWHOST | not run | not run | clockless_slowhost |
+
+The loop cycle is printed by the latency testbench; its row was moved there from sine_half after these runs, so results/clockless.md gives it only as printed in each run's log. The runs took 18.3 CPU-minutes for the latency ramp at tt (7.5 us simulated), 36.6 for the wake at tt (14.5 us) and 55.0 for the first slow-host run at tt (19.5 us). sine_half (both halves at every corner, and 4 mismatch samples at fast_hot) has not been run: each run simulates 54.5 us, about 2.2 CPU-hours at tt. The first attempt at it, before the solver settings above, stopped on the time step at 6.39 us.
+
 ## Using it
 
 The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout and matplotlib draw the pictures. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
@@ -161,6 +250,8 @@ One testbench at one corner, while you design, is run with `signoff sim signoff/
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`. After `make test`, `make plots` draws the datasheet's threshold and spectrum plots, and `make flow` takes the control logic through the OpenROAD flow into build/flow.
 
+`make clockless` runs the whole-circuit testbenches of the clockless variant (sweeps/clockless.toml) at every corner, two at a time, and writes results/clockless.md. It takes many CPU-hours (see the clockless results above). To run one of them at one corner, use `signoff sim sweeps/clockless.toml clockless_latency --corner tt --samples 0`.
+
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
 The datasheet measurements run two simulations at a time and also write their tables into results/. `make noise` runs benches/noise.sp (configured in sweeps/datasheet.toml) at tt, slow_cold and fast_hot, and gives each comparator's input-referred noise at mid-scale with an estimate of the rate of false events that it causes. `make kickback` runs sine_half at the same corners, both halves, and measures how far vin leaves the source at each select edge. `make source` runs sine_half at slow_cold and fast_hot, both halves, with its source resistance (the parameter rsource, 1 kOhm in CI) swept from 1 kOhm to 1 MOhm, and then twice more between the last pass and the first failure.
@@ -174,7 +265,8 @@ The datasheet measurements run two simulations at a time and also write their ta
 | onelac_window | xschem, cells/ | both comparators and their bias mirror |
 | onelac_bias | xschem, cells/ | beta multiplier with start-up and power-down |
 | onelac_pdshift | xschem, cells/ | level shifter of the power-down request from vddd to vdda |
-| onelac_analog | SPICE, spice/ | the leaf cells wired together, with estimated wire loads |
+| onelac_analog | SPICE, spice/ | the leaf cells wired together, with estimated wire loads and 20.2 pF of kit MIM capacitance on each reference (13467 um2 a pin) |
+| onelac_clockless | SPICE, spice/ | onelac_analog with the decision latch, two mutexes, two matched delays and the synthesised handshake control |
 | onelac_ctrl | SystemVerilog, rtl/ | synchronisers, level register, time stamp, wake sequencer |
 | onelac_cosim | SystemVerilog, rtl/ | onelac_ctrl with one input and one output vector for d_cosim |
 
