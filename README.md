@@ -215,7 +215,7 @@ D is 185, 241 and 294 ns at fast_hot, tt and slow_cold. The planted fault tests/
 
 The whole-circuit rows are in sweeps/clockless.toml and run outside CI with `make clockless`. With the control as transistors a run must hold 1 ns steps, reltol 1e-4 and abstol 1e-13 (doc/failures.rst gives why), and it then costs 2.4 to 5.3 CPU-minutes for each microsecond simulated at tt, so those rows at every corner (about 640 us simulated) would take 25 to 55 CPU-hours against CI's 60 CPU-minutes. results/clockless.md gives the runs made so far, and every row not run stands in signoff/pending.
 
-The whole-circuit runs made so far are below, each with `signoff sim sweeps/clockless.toml BENCH --corner CORNER --samples 0` on the netlists of commit 38159e9 (the circuit has not changed since commit 8b56075), extracted window core and the other cells as schematics. results/clockless.md lists them row by row. The latency, wake and parked runs had the host of the earlier rig, whose acknowledge came within 50 ns of ev_req and fell with it; commit 38159e9 empties the host's delay when the request falls, which only the slow host depends on.
+The whole-circuit runs made so far are below, each with `signoff sim sweeps/clockless.toml BENCH --corner CORNER --samples 0` with the extracted window core and the other cells as schematics, and results/clockless.md lists them row by row. The parked runs at slow_cold and the slow host ran with the testbenches of commit 38159e9, the others with those of commit 3fe2d82, and the circuit is the same in both. Those earlier runs had the host of the earlier rig, whose acknowledge came within 50 ns of ev_req, and their parked runs lasted 6 us, which armed inside. Commit 38159e9 empties the host's delay when the request falls, which only the slow host depends on, and runs the parked cases to 10.5 us, because at slow_cold the macro arms only after 6.2 us.
 
 | Row | Limit | tt | slow_cold | fast_hot | Testbench |
 |---|---|---|---|---|---|
@@ -224,11 +224,11 @@ The whole-circuit runs made so far are below, each with `signoff sim sweeps/cloc
 | Latch decision to the enables high again (loop_cycle_ns) | at most 450 ns | 244.9 ns | 299.7 ns | 188.2 ns | clockless_latency |
 | Release to the first correct event, wake stimulus (clockless_wake_first) | at most 10 us | 5.15 us | 5.19 us | 5.05 us | clockless_wake |
 | Wrong events at wake (clockless_wake_wrong) | at most 0 | 0 | 0 | 0 | clockless_wake |
-| Release to armed, input parked at 0.09 V and 0.51 V (clockless_park_armed) | at most 10 us | 5.38 and 5.13 us | PARK_SLOW | 4.17 and 3.98 us | clockless_park |
-| Wrong events, input parked beyond either end (clockless_park_wrong) | at most 0 | 0 | PARK_SLOW_WRONG | 0 | clockless_park |
-| Slow host, 2 us acknowledge: wrong events, unflagged gaps, false flags, missed steps of the level trace | at most 0 each | SLOWHOST | not run | not run | clockless_slowhost |
+| Release to armed, input parked at 0.09 V and 0.51 V (clockless_park_armed) | at most 10 us | 5.38 and 5.13 us | 6.50 and 6.20 us | 4.17 and 3.98 us | clockless_park |
+| Wrong events, input parked beyond either end (clockless_park_wrong) | at most 0 | 0 | 0 | 0 | clockless_park |
+| Slow host, 2 us acknowledge: wrong events, unflagged gaps, false flags, missed steps of the level trace | at most 0 each | 0, 0, 0 and 0 (5 events delivered, 4 gaps, each flagged) | not run | not run | clockless_slowhost |
 
-The loop cycle is printed by the latency testbench; its row was moved there from sine_half after these runs, so results/clockless.md gives it only as printed in each run's log. The runs took 18.3 CPU-minutes for the latency ramp at tt (7.5 us simulated), 36.6 for the wake at tt (14.5 us) and 55.0 for the first slow-host run at tt (19.5 us). sine_half (both halves at every corner, and 4 mismatch samples at fast_hot) has not been run: each run simulates 54.5 us, about 2.2 CPU-hours at tt. The first attempt at it, before the solver settings above, stopped on the time step at 6.39 us.
+The loop cycle is printed by the latency testbench; its row was moved there from sine_half after these runs, so results/clockless.md gives it only as printed in each run's log. The runs took 18.3 CPU-minutes for the latency ramp at tt (7.5 us simulated), 36.6 for the wake at tt (14.5 us) and 41.3 for the slow host at tt (19.5 us), in which each acknowledge came 2.05 us after its request. sine_half (both halves at every corner, and 4 mismatch samples at fast_hot) has not been run: each run simulates 54.5 us, about 2.2 CPU-hours at tt. The first attempt at it, before the solver settings above, stopped on the time step at 6.39 us.
 
 ## Using it
 
