@@ -191,7 +191,7 @@ After pd falls, the wake delay runs four times for the bias to settle while the 
 
 ### Results of the clockless variant
 
-The block rows below are from `signoff run signoff/clockless.toml --only spec` at commit c9d6d39, every row at the three corners of the locked limits. The delay testbench drives the whole analog core with the extracted window, steps the selects as select.sp does and starts the delay on the same edge. The mutex and latch testbenches add 1 mV rms of seeded noise to each request, the kT/C of a 4 fF node, because a noiseless simulation leaves an exact tie at its balance point for good.
+The block rows below are from `signoff run signoff/clockless.toml --only spec` at commit c9d6d39, every row at the three corners of the locked limits, and the CI run of commit 38159e9 gave the same figures. The delay testbench drives the whole analog core with the extracted window, steps the selects as select.sp does and starts the delay on the same edge. The mutex and latch testbenches add 1 mV rms of seeded noise to each request, the kT/C of a 4 fF node, because a noiseless simulation leaves an exact tie at its balance point for good.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
