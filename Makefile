@@ -104,7 +104,8 @@ crossings: all
 
 # The whole clockless macro at every corner, outside CI
 clockless: all
-	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park -j 2 --out build/clockless
+	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park clockless_latency \
+	    clockless_slowhost -j 2 --out build/clockless
 	$(PYTHON) -m onelac.sweep clockless build/clockless --out results/clockless.md
 
 # Datasheet plots: threshold error from the mismatch table, and the model's

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import raw
 from .events import LEVEL_BITS, Event, bus, edges, ideal_crossings, legal_state, match, require
+from .post import figure, progress
 
 SELECT = [f"xdut.sel_hi{bit}" for bit in range(5)]
 HANDSHAKE = ["ev_req", "ev_ack", "ev_up", "ev_lost", "armed"] + LEVEL_BITS
@@ -16,14 +17,6 @@ LOOP = ["xdut.start", "xdut.inc", "xdut.dec", "xdut.en_up", "xdut.en_dn"]
 LATENCY = 1e-6
 
 
-def figure(name, value):
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def progress(text):
-    print(text.replace("=", ":"))
-
-
 def half_supply(vectors):
     high = max(vectors[name].max() for name in ("ev_req", "armed", "xdut.start"))
     if high < 0.5:
@@ -31,10 +24,11 @@ def half_supply(vectors):
     return high / 2
 
 
-def load(path, extra=()):
+def load(path):
+    names = ["src"] + HANDSHAKE + SELECT + LOOP
     progress(f"reading {path}")
-    t, vectors = raw.read(path, ["src"] + HANDSHAKE + SELECT + LOOP + list(extra))
-    require(vectors, ["src"] + HANDSHAKE + SELECT + LOOP + list(extra))
+    t, vectors = raw.read(path, names)
+    require(vectors, names)
     progress(f"{len(t)} points to {t[-1] * 1e6:.3f} us")
     return t, vectors, half_supply(vectors)
 
@@ -158,22 +152,23 @@ def slow_host(args):
 
     # delivered events are the trace's steps, in order, with the gaps flagged
     events, lost = requests(t, vectors, half)
-    keep = [index for index, event in enumerate(events) if event.time > armed]
-    events, lost = [events[index] for index in keep], [lost[index] for index in keep]
+    flags = {id(event): flag for event, flag in zip(events, lost)}
+    events = [event for event in events if event.time > armed]
 
     def same(step, event):
         return step.level == event.level and step.up == event.up and step.time <= event.time
-    alone, wrong, pairs = match(trace, events, same)
+    _, wrong, pairs = match(trace, events, same)
     figure("wrong_events", len(wrong))
     for event in wrong:
         progress(f"wrong {'up' if event.up else 'down'} to {event.level} at {event.time * 1e6:.3f} us")
     position = {id(step): index for index, step in enumerate(trace)}
-    unflagged = flagged_without_gap = 0
+    gaps = unflagged = flagged_without_gap = 0
     previous = None
     for step, event in pairs:
         index = position[id(step)]
         gap = previous is not None and index != previous + 1
-        flag = lost[events.index(event)]
+        flag = flags[id(event)]
+        gaps += gap
         if gap and not flag:
             unflagged += 1
             progress(f"gap before {event.level} at {event.time * 1e6:.3f} us without ev_lost")
@@ -181,29 +176,10 @@ def slow_host(args):
             flagged_without_gap += 1
             progress(f"ev_lost on {event.level} at {event.time * 1e6:.3f} us without a gap")
         previous = index
-    figure("gaps", sum(1 for a, b in zip(pairs, pairs[1:]) if position[id(b[0])] != position[id(a[0])] + 1))
+    figure("gaps", gaps)
     figure("unflagged_gaps", unflagged)
     figure("false_flags", flagged_without_gap)
     figure("delivered_events", len(events))
-
-
-def quiet(args):
-    """Edges on the control nodes while the input is parked, and the logic supply current."""
-    t, vectors, half = load(args.raw, ["i(vvddd)"])
-    nodes = [name for name in vectors if name.startswith("xdut.") or name in HANDSHAKE]
-    inside = (t >= args.start) & (t <= args.stop)
-    if t[-1] < args.stop:
-        raise ValueError(f"the run ends at {t[-1] * 1e6:.3f} us, before the quiet window")
-    count = 0
-    for name in nodes:
-        v = vectors[name][inside]
-        crossings = int(np.count_nonzero(np.diff((v > half).astype(int))))
-        if crossings:
-            progress(f"{name}: {crossings} edges in the quiet window")
-        count += crossings
-    figure("quiet_edges", count)
-    current = -np.trapz(vectors["i(vvddd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    figure("vddd_current_ua", current * 1e6)
 
 
 def main(argv=None):
@@ -220,11 +196,6 @@ def main(argv=None):
     command = kinds.add_parser("slowhost")
     command.add_argument("raw")
     command.set_defaults(run=slow_host)
-    command = kinds.add_parser("quiet")
-    command.add_argument("raw")
-    command.add_argument("--start", type=float, required=True)
-    command.add_argument("--stop", type=float, required=True)
-    command.set_defaults(run=quiet)
     args = parser.parse_args(argv)
     try:
         args.run(args)

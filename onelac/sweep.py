@@ -120,14 +120,13 @@ def mismatch(args):
     progress(f"wrote {args.out} and {args.levels}")
 
 
-def crossings(args):
-    specs = rows(args.config)
-    lines = ["# Corner crossings", "", origin("make crossings"), "",
-             "Each block's shortest testbench and sine_half, run once at each crossing of the corner ranges "
-             "(extracted window core, other cells schematic). A row that is not met is marked.", "",
-             "| Row | Where | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|"]
-    missed = 0
-    for row in values(args.folder):
+TABLE_HEAD = ["| Row | Where | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|"]
+
+
+def row_table(specs, found):
+    """Table lines of the judged rows, each marked met, not met or failed to run, and the count not met."""
+    lines, missed = [], 0
+    for row in found:
         spec = specs.get(row["row"])
         if spec is None or spec.get("stretch"):
             continue
@@ -138,33 +137,26 @@ def crossings(args):
         status = "failed to run" if value is None else ("met" if meets(spec, value) else "NOT MET")
         missed += status != "met"
         lines.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {limit_text(spec)} | {status} |")
-    lines += ["", f"{missed} rows not met." if missed else "Every row is met."]
+    return lines, missed
+
+
+def crossings(args):
+    lines = ["# Corner crossings", "", origin("make crossings"), "",
+             "Each block's shortest testbench and sine_half, run once at each crossing of the corner ranges "
+             "(extracted window core, other cells schematic). A row that is not met is marked.", "", *TABLE_HEAD]
+    table, missed = row_table(rows(args.config), values(args.folder))
+    lines += table + ["", f"{missed} rows not met." if missed else "Every row is met."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     progress(f"wrote {args.out}: {missed} rows not met")
 
 
 def clockless(args):
-    specs = rows(args.config)
     lines = ["# Clockless variant, whole circuit", "", origin(args.command), "",
              "The whole clockless macro with its control as kit-cell transistors (extracted window core, other "
              "cells schematic), at 1 ns steps, reltol 1e-4 and abstol 1e-13. Only the runs listed here were made; every other "
-             "row of sweeps/clockless.toml stays open in signoff/pending.", "",
-             "| Row | Where | Value | Unit | Limit | Status |", "|---|---|---|---|---|---|"]
-    missed = 0
-    for folder in args.folders:
-        for row in values(folder):
-            spec = specs.get(row["row"])
-            if spec is None or spec.get("stretch"):
-                continue
-            try:
-                value = float(row["value"])
-            except ValueError:
-                value = None
-            status = "failed to run" if value is None else ("met" if meets(spec, value) else "NOT MET")
-            missed += status != "met"
-            lines.append(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | "
-                         f"{limit_text(spec)} | {status} |")
-    lines += ["", f"{missed} rows not met." if missed else "Every row listed is met."]
+             "row of sweeps/clockless.toml stays open in signoff/pending.", "", *TABLE_HEAD]
+    table, missed = row_table(rows(args.config), [row for folder in args.folders for row in values(folder)])
+    lines += table + ["", f"{missed} rows not met." if missed else "Every row listed is met."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     progress(f"wrote {args.out}: {missed} rows not met")
 
