@@ -10,6 +10,8 @@ CELLS := onelac_string onelac_tree onelac_bias onelac_window onelac_pdshift onel
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/onelac_cosim.so
 HCTRL := build/hctrl/onelac_hctrl.spice
+HREG := build/hctrl/onelac_hreg.spice
+HMIXED := build/hctrl/onelac_hctrl_mixed.spice
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,7 +20,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 STIMULUS := build/benches/ramp_stimulus.inc
 
 .PHONY: all netlists cosim hctrl stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings clockless \
-	noise kickback source clean
+	clockless-levels noise kickback source clean
 
 all: netlists cosim hctrl stimulus layout
 
@@ -32,20 +34,65 @@ build/netlist/%.spice: cells/%.sch xschemrc
 
 cosim: $(COSIM)
 
-hctrl: $(HCTRL)
+hctrl: $(HCTRL) $(HREG) $(HMIXED)
 
 # Synthesise the handshake control to kit cells and write it as SPICE. The kit's
 # Verilog models do not parse in Yosys, so the cells come from the Liberty file.
-$(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_celement.sv rtl/onelac_rest.sv onelac/hnetlist.py
+$(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_hreg.sv rtl/onelac_celement.sv rtl/onelac_rest.sv onelac/hnetlist.py
 	rm -rf build/hctrl && mkdir -p build/hctrl
 	yosys -q -l build/hctrl/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
-	    read_verilog -sv rtl/onelac_celement.sv rtl/onelac_rest.sv rtl/onelac_hctrl.sv; \
+	    read_verilog -sv rtl/onelac_celement.sv rtl/onelac_rest.sv rtl/onelac_hreg.sv rtl/onelac_hctrl.sv; \
 	    synth -top onelac_hctrl -flatten; dfflibmap -liberty $(STDCELL_LIB); \
 	    abc -liberty $(STDCELL_LIB); opt_clean; \
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	    tee -o build/hctrl/stat.txt stat -liberty $(STDCELL_LIB); \
-	    write_json build/hctrl/onelac_hctrl.json" || { cat build/hctrl/yosys.log; exit 1; }
+	    rename -enumerate; tee -o build/hctrl/stat.txt stat -liberty $(STDCELL_LIB); \
+	    write_json build/hctrl/onelac_hctrl.json; write_verilog -noattr build/hctrl/onelac_hctrl.v" \
+	    || { cat build/hctrl/yosys.log; exit 1; }
 	$(PYTHON) -m onelac.hnetlist build/hctrl/onelac_hctrl.json --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
+
+# Synthesise the output register alone for its arbitration testbench. It
+# depends on the control's netlist, because that rule empties build/hctrl.
+$(HREG): rtl/onelac_hreg.sv onelac/hnetlist.py $(HCTRL)
+	yosys -q -l build/hctrl/hreg_yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	    read_verilog -sv rtl/onelac_hreg.sv; \
+	    synth -top onelac_hreg -flatten; dfflibmap -liberty $(STDCELL_LIB); \
+	    abc -liberty $(STDCELL_LIB); opt_clean; \
+	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	    tee -o build/hctrl/hreg_stat.txt stat -liberty $(STDCELL_LIB); \
+	    write_json build/hctrl/onelac_hreg.json" || { cat build/hctrl/hreg_yosys.log; exit 1; }
+	$(PYTHON) -m onelac.hnetlist build/hctrl/onelac_hreg.json --top onelac_hreg \
+	    --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
+
+# The control with the Liberty delays of each corner, for the mixed level: the
+# delays from OpenSTA, the netlist written with them and a monitor beside every
+# flip-flop, compiled for Icarus in d_cosim
+LIBERTY_typ := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LIBERTY_slow := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+LIBERTY_fast := $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+HCORNERS := typ slow fast
+
+# keep each corner's files, which the chain of rules would take for intermediates
+.PRECIOUS: build/hctrl/onelac_hctrl_%.sdf build/hctrl/onelac_hctrl_%.v build/hctrl/onelac_hctrl_%.vvp
+
+build/hctrl/onelac_hctrl_%.sdf: $(HCTRL) flow/hctrl_delays.tcl flow/hctrl_loads.tcl
+	HCTRL_LIBERTY=$(LIBERTY_$*) HCTRL_NETLIST=build/hctrl/onelac_hctrl.v HCTRL_LOADS=flow/hctrl_loads.tcl \
+	    HCTRL_SDF=$@ HCTRL_SLEWS=build/hctrl/onelac_hctrl_$*.slews HCTRL_LOOPS=build/hctrl/onelac_hctrl_$*.loops \
+	    sta -no_init -no_splash -exit flow/hctrl_delays.tcl > build/hctrl/sta_$*.log 2>&1 \
+	    || { cat build/hctrl/sta_$*.log; exit 1; }
+	@! grep -E '^(Error|Warning)' build/hctrl/sta_$*.log || { echo "OpenSTA complained at $*" >&2; exit 1; }
+
+build/hctrl/onelac_hctrl_%.v: build/hctrl/onelac_hctrl_%.sdf onelac/hdelay.py
+	$(PYTHON) -m onelac.hdelay verilog build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_$*) --sdf $< \
+	    --loops build/hctrl/onelac_hctrl_$*.loops --slews build/hctrl/onelac_hctrl_$*.slews --corner $* --out $@
+
+build/hctrl/onelac_hctrl_%.vvp: build/hctrl/onelac_hctrl_%.v benches/timing_check.v
+	iverilog -gspecify -g2012 -s onelac_hctrl_cosim -o $@ benches/timing_check.v $<
+
+$(HMIXED): $(HCORNERS:%=build/hctrl/onelac_hctrl_%.vvp) onelac/hdelay.py
+	$(PYTHON) -m onelac.hdelay spice build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_typ) --out $@ \
+	    --corner 1:typ:'$$ROOT/build/hctrl/onelac_hctrl_typ.vvp':build/hctrl/onelac_hctrl_typ.slews \
+	    --corner 2:slow:'$$ROOT/build/hctrl/onelac_hctrl_slow.vvp':build/hctrl/onelac_hctrl_slow.slews \
+	    --corner 3:fast:'$$ROOT/build/hctrl/onelac_hctrl_fast.vvp':build/hctrl/onelac_hctrl_fast.slews
 
 stimulus: $(STIMULUS)
 
@@ -103,10 +150,25 @@ crossings: all
 	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
 
 # The whole clockless macro at every corner, outside CI
-clockless: all
-	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park clockless_latency \
+clockless: all clockless-levels
+	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park clockless_latency_cells \
 	    clockless_slowhost -j 2 --out build/clockless
 	$(PYTHON) -m onelac.sweep clockless build/clockless --out results/clockless.md
+
+# The clockless control at the mixed level, outside CI: the latency ramp at the
+# three corners and the control alone, transistor cells against the annotated
+# netlist, at each Liberty's own process, supply and temperature, two runs at a
+# time. signoff sim voids every co-simulated run (signoff/pending says why), so
+# its status is not checked; onelac/levels.py runs each post on the run folders
+# and fails on a run without figures.
+LEVEL_RUNS := build/clockless_levels
+clockless-levels: all
+	rm -rf $(LEVEL_RUNS)
+	-signoff sim sweeps/clockless_mixed.toml clockless_latency --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
+	    --out $(LEVEL_RUNS)/mixed
+	-signoff sim signoff/hctrl.toml control --corner typ,slow,fast --samples 0 -j 2 --out $(LEVEL_RUNS)/control
+	$(PYTHON) -m onelac.levels --mixed $(LEVEL_RUNS)/mixed --control $(LEVEL_RUNS)/control \
+	    --out results/clockless_levels.md
 
 # Datasheet plots: threshold error from the mismatch table, and the model's
 # spectrum from the tt parameters of the last signoff run
@@ -156,13 +218,26 @@ source: all $(SOURCE_COARSE)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration whole, then print the open items whatever the verdict
+# Run every configuration whole, all at once so that the longest sets the wall
+# time, print each one's output in turn, judge the mixed-level rows from the
+# runs' own figures, then print the open items whatever the verdict
 signoff: all
-	@status=0; \
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
 	for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	      echo $$? > build/signoff-logs/$$name.status ) & \
 	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; \
+	    cat build/signoff-logs/$$name.log; \
+	    test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo "Mixed-level rows judged from the runs above (signoff voids each run, see signoff/pending)"; \
+	$(PYTHON) -m onelac.standin signoff/hctrl.toml control --runs build/signoff/hctrl || status=1; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

@@ -14,11 +14,11 @@ rin src vin 1k
 .control
 set num_threads=1
 set filetype=binary
-* Hold the step to 1 ns with reltol 1e-4 and abstol 1e-13. At 10 ns steps the
-* solver carries the storage nodes of a kit flip-flop to the other state
-* between two points, and with the default abstol the run stops at a
-* comparator edge; the shunt keeps the floating nodes of off stacks defined.
-option reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e10
-tran 1n 7.5u 0 1n
+* the step and tolerances of the control's level come from the rig; the
+* shunt keeps the floating nodes of off stacks defined
+option rshunt=1e10
+tran 1n 7.5u 0 $&step_max
 write clockless_latency.raw
+* the analysis' CPU seconds, for the cost of each microsecond at this level
+rusage time
 .endc

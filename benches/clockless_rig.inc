@@ -1,8 +1,21 @@
 * ONELAC clockless bench rig
 * The bench around the clockless macro: references, reset, power-down and the host.
 * A bench that includes it gives vdda (source vvdda), the input node vin and the stimulus.
-.include "$ROOT/spice/onelac_clockless.spice"
+.include "$ROOT/spice/onelac_clockless_mixed.spice"
 .param t_release=0.5u pd_after=0 t_assert=1 t_ack=50n
+
+* The control is the annotated netlist in Icarus (mixed level) unless the
+* configuration sets cells = 1, which runs it as the kit's transistor cells.
+.param cells=0
+
+* Hold the transistor control to 1 ns steps with reltol 1e-4 and abstol 1e-13.
+* At 10 ns steps the solver carries the storage nodes of a kit flip-flop to the
+* other state between two points, and with the default abstol the run stops at
+* a comparator edge. The mixed level has no such nodes and takes 10 ns steps.
+.if (cells == 1)
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
+.endif
+.csparam step_max={cells == 1 ? 1e-9 : 1e-8}
 
 * references through 200 Ohm each, logic supply
 vrh rh 0 0.5
@@ -40,8 +53,14 @@ cev_level4 ev_level4 0 10f
 carmed armed 0 10f
 
 * the macro
+.if (cells == 1)
 xdut vin vrefh vrefl rst_n pd_req ev_ack ev_req ev_up ev_level0 ev_level1 ev_level2 ev_level3 ev_level4 ev_lost
 + armed vdda vddd 0 onelac_clockless
+.else
+xdut vin vrefh vrefl rst_n pd_req ev_ack ev_req ev_up ev_level0 ev_level1 ev_level2 ev_level3 ev_level4 ev_lost
++ armed vdda vddd 0 onelac_clockless_mixed
+.save v(xdut.xctrl.timing_fault) v(rst_n) v(pd_req)
+.endif
 
 * vectors that the event extractor reads
 .save v(src) v(vin) v(ev_req) v(ev_ack) v(ev_up) v(ev_lost) v(armed) v(ev_level0) v(ev_level1) v(ev_level2)

@@ -154,6 +154,6 @@ echo both_cases = $both
 echo unresolved_cases = $unresolved
 echo wrong_cases = $wrong
 echo resolve_ns = $&resolve_ns
-rusage totcputime
+rusage time
 .endc
 .end

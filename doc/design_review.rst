@@ -207,3 +207,66 @@ Review of the second phase plan
      - moderate
      - onelac_hctrl is kit cells only, each C-element a majority gate of kit cells; the latch, the mutex and the delay are analog cells of the core.
      - the flow row comes with the clockless logic testbench and model (signoff/pending)
+
+Review of the clockless work
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The clockless whole circuit cannot be verified in CI as simulated: with the control as 1300 kit-cell transistors the 7.5 us latency ramp costs 16 to 18 CPU-minutes, and the rows at every corner some 25 CPU-hours.
+     - serious
+     - The mixed level: the control as its synthesised netlist in Icarus with the delays of the corner's Liberty (onelac/hdelay.py, spice/onelac_clockless_mixed.spice), everything else transistors, each input of the control loaded with its cells' Liberty pin capacitance. The latency ramp costs about 40 CPU-seconds per simulated microsecond at each corner, against 146 at the transistor level.
+     - the latency ramp and its rows at the three corners at the mixed level (sweeps/clockless_mixed.toml, make clockless-levels, results/clockless_levels.md), beside the transistor runs of results/clockless.md; the control alone against its transistor cells (finding 30). Placing the whole-circuit rows at the mixed level into CI: next issue.
+   * - 25
+     - The quiet-current limit had no bound at fast_hot, as the kit's only fast Liberty is characterised at -40 C.
+     - moderate
+     - The quiet row is the edge count; the transistor control's vddd current is printed beside the slow and fast leakage sums.
+     - next issue (make clockless)
+   * - 26
+     - The event register's bundling margin, one delay cell between the level change and grant_offer, was not constrained.
+     - moderate
+     - Every flip-flop of the annotated netlist has a setup, hold and recovery monitor from the corner's Liberty that fails the run (benches/timing_check.v), and the arbitration bench measures setup and hold of every grant-clocked flop on transistor waveforms with the lead of the level and of full over grant_offer.
+     - clockless_latency_timing and control_timing_faults; arbitration_setup_hold at every corner, which prints level_lead_ps and full_lead_ps; the flow's data check comes with the clockless flow row (signoff/pending)
+   * - 27
+     - The clockless variant has no power figure.
+     - moderate
+     - A mixed-level power row on the full-scale sine and the control's vddd power from the transistor level.
+     - next issue
+   * - 28
+     - The supplies' crossing (vdda 1.14 V, vddd 1.32 V at fast_hot) is not run for the clockless cells.
+     - moderate
+     - The clockless block benches and the mixed-level sine_half join make crossings.
+     - next issue
+   * - 29
+     - The output register's sub-nanosecond races pass at the mixed level whatever their margin, and after a release full settles about 0.1 ns after grant_offer can rise.
+     - serious
+     - The netlist writer puts a Liberty monitor beside every flop; d_cosim's output delay is 1 ps; OpenSTA sees the selects' wire loads (flow/hctrl_loads.tcl). The release race is mended in rtl/onelac_hreg.sv: the release request is withdrawn only after a delay cell that follows full and the load multiplexers, so the next offer cannot be granted before full has settled; grant_offer drives one kit buffer whose output clocks the register, so the mutex drives one gate as in its own bench.
+     - tests/test_hdelay.py (paths against OpenSTA at each corner, a monitor firing, a missing or garbled Liberty or delay file); arbitration_wrong, arbitration_setup_hold at every corner
+   * - 30
+     - The transistor cross-check could not fail on the control: the control is a few ns of intervals of hundreds, inside the tolerances.
+     - serious
+     - The control alone, as the kit's transistor cells and as the annotated netlist, at each Liberty's own process, supply and temperature, with its intervals compared edge by edge within 10% (benches/control.sp, onelac/hcompare.py).
+     - control_interval_error at typ in CI (signoff/hctrl.toml); make clockless-levels at typ, slow and fast (results/clockless_levels.md)
+   * - 31
+     - The mixed-level rows do not fit CI as listed.
+     - serious
+     - The mixed level's rate is measured first at each corner; the rows are placed into CI in the plan's order until the budget is spent, the rest in a recorded make target.
+     - the rate: results/clockless_levels.md; the placing: next issue
+   * - 32
+     - Two co-simulated controls cannot share one ngspice run as two d_cosim instances, as the shims keep state in static variables.
+     - serious
+     - One co-simulated top that holds both controls, with one input and one output vector.
+     - the second channel's issue (onelac_dual in signoff/pending)
+   * - 33
+     - The whole-circuit arbitration sweep can hang on an exact tie and does not step 5 ps at the mutex.
+     - moderate
+     - The mixed-level rig adds the block benches' seeded noise to the latch's and both mutexes' requests (spice/onelac_clockless_mixed.spice); the sweep is a short transistor bench of the offer mutex with the output register's cells (benches/arbitration.sp), offset at the mutex itself, each case from its own reset.
+     - arbitration_wrong, arbitration_span, arbitration_gaps and arbitration_setup_hold at every corner in CI

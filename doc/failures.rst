@@ -245,3 +245,39 @@ With the input parked at 0.09 V or 0.51 V, the 6 us runs at slow_cold ended befo
 Cause: at slow_cold the wake takes four delays of 294 ns, then a walk of 16 levels from k = 16 at about 300 ns a step, then two quiet watches, about 6.6 us after the release.
 
 Fix: the parked runs last 10.5 us, past the row's limit of 10 us, so that a run that does not arm fails the row by its figure.
+
+Mixed-level runs voided by the co-simulation's steps back
+---------------------------------------------------------
+
+The first signoff run of the mixed-level latency ramp at tt gave no figures: signoff voided the run on 85 lines "Error: time reversal (A->B) in Icarus Shim VPI!" in its log, although the bench's post, run by hand on the same run, found the same three events as the transistor run and a latency of 153.9 ns against 153.6 ns.
+
+Cause: ngspice calls d_cosim after each Newton solution and before its truncation check, so Icarus has already run to a time point that ngspice then rejects; the shim cannot go back, and it prints the line whenever ngspice steps back by more than one Icarus tick. The steps back were 1.1 to 151 ps. Tolerances and step limits changed their number, but none of the settings tried removed them.
+
+Fix: none in the design. The post of every co-simulated bench reads those lines and counts each edge into the control that falls inside a step back, where Icarus takes it late (late_inputs, a row of its own, 0 in every run so far). The rows of those benches stand in signoff/pending with a reason that starts with 'tool:', and make signoff judges them with onelac/standin.py, which runs each bench's post on the same run folders.
+
+Both grants of the offer mutex high at once
+-------------------------------------------
+
+In the first run of the arbitration testbench at tt, two of 13 cases (cases 6 and 12; in case 6 release_req reached the mutex 3.0 ps before the offer) had grant_release rise while grant_offer was still above half the supply, and the cases were judged wrong.
+
+Cause: grant_offer clocked the register's nine flip-flops and the offer's clear delay directly, so its falling edge was slow, and at the mutex's handover the other grant rose 25 ps before it had fallen through half the supply. The mutex's own testbench loads each grant with one gate.
+
+Fix: grant_offer drives one kit buffer (sg13g2_buf_2), whose output clocks the register and the clear delay, so the mutex drives one gate as in its own testbench.
+
+Arbitration offsets away from the plan
+--------------------------------------
+
+The arbitration testbench plans each case's acknowledge so that release_req reaches the mutex a set offset from the offer, first from -30 to +30 ps in 5 ps steps. At reltol 1e-3 the offsets measured at the mutex ran from -35.9 to -0.7 ps; with tighter tolerances the cases after the first drop came 40 ps earlier than planned, so the sweep did not reach drops alone; with each case from its own reset, the measured steps were up to 6.1 ps at tt and 7.1 ps at fast_hot; at slow_cold every case dropped, and the direction flop missed the first step of each case.
+
+Cause: four. At reltol 1e-3 the calibrated offset lay 9 ps from a run at reltol 1e-4, abstol 1e-13 and chgtol 1e-16 (1.2 ps at reltol 1e-4 alone). The cases followed each other without a reset, so a dropped event, one handshake fewer, left the register's parity bits inverted for every later case, and release_req then rose through the other input of its xor, 40 ps faster than in the calibration. The offset was timed where the requests cross half the supply, where the deciding mutex slows the losing request's edge, so the measured step grew where the mutex decides. And the mutex decides at another planned offset at each corner (near -6 ps at tt, -29 ps at slow_cold and +6 ps at fast_hot), while the first step came 0.4 ns after the reset was released, inside the flop's recovery time at slow_cold.
+
+Fix: the testbench solves at reltol 1e-4 and starts each case from a reset of its own, 1.8 ns before its first step, with a step that fills the register, the raced step and one more, so every race meets the register in the calibrated state. Each request's arrival is timed at 30 % of the supply, below the NAND inputs' switching point, where the steps were 3.3 to 5.4 ps for a planned 4 ps. The sweep has eight cases 3.5 ps apart, and each corner sets its first planned offset (arb_lowest in signoff/clockless.toml) so that the decision lies mid-sweep.
+
+Control-alone testbench too slow for CI
+---------------------------------------
+
+The first run of benches/control.sp at typ, eight steps with a 20 ps step limit, reltol 1e-4, abstol 1e-13 and chgtol 1e-16, had not finished after 30 minutes for 1.25 us. With a 1 ns step limit and reltol 1e-4 alone it stopped on the time step at 787 ns; with abstol and chgtol back it reached 672 ns in 30 minutes.
+
+Cause: the transistor copy of the control costs some 250 time points for each cycle of a delay, during the wake and at each step, whatever the delay's length (a 10 ns delay cost as many points as a 30 ns one, and ideal R and C in place of the kit's as many again), and each point solves both copies; chgtol 1e-16 made the run about three times slower; without abstol 1e-13 the kit flip-flops' storage nodes stopped the solver.
+
+Fix: three steps, which still give every interval that the comparison needs, 10 ns delay stand-ins, a 1 ns step limit, and gear integration at reltol 1e-4 and abstol 1e-13. The run at typ takes about 750 CPU-seconds.

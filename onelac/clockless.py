@@ -2,16 +2,20 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import cosim, raw
 from .events import LEVEL_BITS, Event, bus, edges, ideal_crossings, legal_state, match, require
 from .post import figure, progress
 
 SELECT = [f"xdut.sel_hi{bit}" for bit in range(5)]
 HANDSHAKE = ["ev_req", "ev_ack", "ev_up", "ev_lost", "armed"] + LEVEL_BITS
 LOOP = ["xdut.start", "xdut.inc", "xdut.dec", "xdut.en_up", "xdut.en_dn"]
+FAULT = "xdut.xctrl.timing_fault"
+CONTROL_INPUTS = ["rst_n", "pd_req", "xdut.inc", "xdut.dec", "xdut.done", "xdut.wake_done", "ev_ack",
+                  "xdut.grant_step", "xdut.grant_watch", "xdut.grant_offer", "xdut.grant_release"]
 # the host stamps an event on ev_req, and a crossing counts if its event is
 # delivered within this time of the window that ideal_crossings gives it
 LATENCY = 1e-6
@@ -24,13 +28,32 @@ def half_supply(vectors):
     return high / 2
 
 
-def load(path):
+def load(path, level):
+    """The vectors of a run; at the mixed level also the monitors' flag, printed as a figure."""
     names = ["src"] + HANDSHAKE + SELECT + LOOP
-    progress(f"reading {path}")
+    if level == "mixed":
+        names += [FAULT] + [name for name in CONTROL_INPUTS if name not in names]
+    progress(f"reading {path} ({level} level)")
+
+    # ngspice runs on with every output of the control at zero when Icarus does not load
+    log = Path(path).with_name("run.log")
+    if level == "mixed":
+        if not log.exists():
+            raise ValueError(f"no log {log} to check that the control loaded")
+        text = log.read_text(errors="replace")
+        if "d_cosim failed to load" in text or "Cannot open shared library" in text:
+            raise ValueError(f"{log}: the control's simulation did not load")
     t, vectors = raw.read(path, names)
     require(vectors, names)
     progress(f"{len(t)} points to {t[-1] * 1e6:.3f} us")
-    return t, vectors, half_supply(vectors)
+    half = half_supply(vectors)
+    if level == "mixed":
+        faults = edges(t, vectors[FAULT], half)
+        if len(faults):
+            progress(f"a flip-flop's timing check fired at {faults[0] * 1e6:.4f} us (see run.log)")
+        figure("timing_faults", int(len(faults) > 0 or vectors[FAULT][0] > half))
+        cosim.check(t, vectors, CONTROL_INPUTS, half, log)
+    return t, vectors, half
 
 
 def requests(t, vectors, half):
@@ -99,7 +122,7 @@ def loop_cycle(t, vectors, half):
 
 
 def tracking(args):
-    t, vectors, half = load(args.raw)
+    t, vectors, half = load(args.raw, args.level)
     armed, level = armed_at(t, vectors, half)
     progress(f"armed at {armed * 1e6:.3f} us on level {level}")
     ideal = ideal_crossings(t, vectors["src"], armed, level)
@@ -118,7 +141,7 @@ def tracking(args):
 
 
 def wake(args):
-    t, vectors, half = load(args.raw)
+    t, vectors, half = load(args.raw, args.level)
     armed, level = armed_at(t, vectors, half)
     source = float(np.interp(armed, t, vectors["src"]))
     legal = legal_state(source, level)
@@ -140,7 +163,7 @@ def wake(args):
 
 def slow_host(args):
     """Every gap in the delivered events flagged on the event after it, and no flag without a gap."""
-    t, vectors, half = load(args.raw)
+    t, vectors, half = load(args.raw, args.level)
     armed, level = armed_at(t, vectors, half)
     ideal = ideal_crossings(t, vectors["src"], armed, level)
 
@@ -196,6 +219,9 @@ def main(argv=None):
     command = kinds.add_parser("slowhost")
     command.add_argument("raw")
     command.set_defaults(run=slow_host)
+    for command in kinds.choices.values():
+        command.add_argument("--level", choices=["mixed", "cells"], required=True,
+                             help="the control as the annotated netlist in Icarus, or as the kit's transistor cells")
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -29,13 +29,8 @@ def bit_name(name, index, width):
     return name if width == 1 else f"{name}{index}"
 
 
-def write(design, pins, top, supply, ground):
-    """The top module of a Yosys JSON design as a SPICE subcircuit of kit cells."""
-    if top not in design.get("modules", {}):
-        raise NetlistError(f"no module {top} in the design")
-    module = design["modules"][top]
-
-    # Name every bit: ports first, then the public nets, then the rest by number
+def bit_names(module, ground, supply):
+    """A name for every bit: ports first, then the public nets; the port bits in order."""
     names = {"0": ground, "1": supply}
     ports = []
     for port, info in module["ports"].items():
@@ -52,6 +47,16 @@ def write(design, pins, top, supply, ground):
         for index, bit in enumerate(info["bits"]):
             if bit not in names and not info.get("hide_name", 0):
                 names[bit] = re.sub(r"[^\w]", "_", bit_name(net, index, width))
+    return names, ports
+
+
+def write(design, pins, top, supply, ground):
+    """The top module of a Yosys JSON design as a SPICE subcircuit of kit cells."""
+    if top not in design.get("modules", {}):
+        raise NetlistError(f"no module {top} in the design")
+    module = design["modules"][top]
+    names, ports = bit_names(module, ground, supply)
+
     def net(bit):
         if bit not in names:
             names[bit] = f"net{bit}"

@@ -46,8 +46,6 @@ module onelac_hctrl (
   logic quiet_once, quiet_keep;
   logic [1:0] settle_count;
   logic force_start, force_start_n;
-  logic offer_clock, offer_clear;
-  logic loaded, released, acked, full, lost, pending, pending_late, ack_n;
 
   // Power-down and reset
   sg13g2_nor2b_1 run_gate (.Y(run), .A(pd), .B_N(rst_n));
@@ -135,56 +133,22 @@ module onelac_hctrl (
     else     armed <= quiet_once;
   end
 
-  // Offer each armed step to the output register, once its level has settled
-  sg13g2_dlygate4sd3_1 level_delay (.X(offer_clock), .A(start_later));
-  sg13g2_dlygate4sd3_1 offer_delay (.X(offer_clear), .A(grant_offer));
-
-  always_ff @(posedge offer_clock or posedge offer_clear) begin
-    if (offer_clear) offer <= 1'b0;
-    else             offer <= armed;
-  end
-
-  // Output register. Three parity bits count loads, acknowledges and
-  // releases, so each handshake changes one bit and the derived flags are
-  // free of hazards: full while loaded and not released, a release request
-  // while acknowledged and not released, and a request while loaded and not
-  // acknowledged.
-  assign full = loaded ^ released;
-
-  always_ff @(posedge grant_offer or negedge rst_n) begin
-    if (!rst_n) begin
-      loaded   <= 1'b0;
-      lost     <= 1'b0;
-      ev_up    <= 1'b0;
-      ev_level <= 5'd0;
-      ev_lost  <= 1'b0;
-    end else begin
-      lost <= full;
-      if (!full) begin
-        loaded   <= !loaded;
-        ev_up    <= up_last;
-        ev_level <= level;
-        ev_lost  <= lost;
-      end
-    end
-  end
-
-  always_ff @(posedge grant_release or negedge rst_n) begin
-    if (!rst_n) released <= 1'b0;
-    else        released <= !released;
-  end
-
-  always_ff @(posedge ev_ack or negedge rst_n) begin
-    if (!rst_n) acked <= 1'b0;
-    else        acked <= !acked;
-  end
-
-  sg13g2_xor2_1 release_gate (.X(release_req), .A(acked), .B(released));
-
-  // Request after a bundling delay, withdrawn at the acknowledge
-  sg13g2_xor2_1 pending_gate (.X(pending), .A(loaded), .B(acked));
-  sg13g2_dlygate4sd3_1 bundle_delay (.X(pending_late), .A(pending));
-  sg13g2_inv_1 ack_inv (.Y(ack_n), .A(ev_ack));
-  sg13g2_and3_1 request_gate (.X(ev_req), .A(pending), .B(pending_late), .C(ack_n));
+  // Output register, offered each armed step once its level has settled
+  onelac_hreg output_register (
+      .rst_n(rst_n),
+      .level_clock(start_later),
+      .armed(armed),
+      .up(up_last),
+      .level(level),
+      .ev_ack(ev_ack),
+      .grant_offer(grant_offer),
+      .grant_release(grant_release),
+      .offer(offer),
+      .release_req(release_req),
+      .ev_req(ev_req),
+      .ev_up(ev_up),
+      .ev_level(ev_level),
+      .ev_lost(ev_lost)
+  );
 
 endmodule

@@ -1,0 +1,75 @@
+"""Rows of a co-simulated bench judged from its run folders"""
+
+from onelac import standin
+
+CONFIG = """
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 1.2
+temp = 25
+params = {{vddd = 1.2}}
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[bench]]
+name = "control"
+deck = "benches/control.sp"
+post = "{post}"
+
+[[spec]]
+name = "control_error"
+figure = "control.worst_error_pct"
+max = 10
+corners = ["typ"]
+reason = "typical only"
+"""
+
+
+def write(tmp_path, post):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.format(post=post))
+    (tmp_path / "spec" / "control" / "typ").mkdir(parents=True)
+    return config
+
+
+def test_met_row(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = 3.5")
+    assert standin.judge(config, "control", tmp_path) == 0
+    assert "worst_error_pct = 3.5" in (tmp_path / "spec" / "control" / "typ" / "standin.log").read_text()
+
+
+def test_missed_row(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = 12")
+    assert standin.judge(config, "control", tmp_path) == 1
+
+
+def test_failed_post_counts_as_missed(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = 1; exit 1")
+    assert standin.judge(config, "control", tmp_path) == 1
+
+
+def test_figure_not_printed_counts_as_missed(tmp_path):
+    config = write(tmp_path, "echo intervals = 16")
+    assert standin.judge(config, "control", tmp_path) == 1
+
+
+def test_missing_run_folder_fails(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = 1")
+    (tmp_path / "spec" / "control" / "typ").rmdir()
+    assert standin.judge(config, "control", tmp_path) == 1
+
+
+def test_environment_carries_the_corner(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = $SIGNOFF_VDDD")
+    assert standin.judge(config, "control", tmp_path) == 0
+
+
+def test_main_exits_nonzero_on_a_miss(tmp_path):
+    config = write(tmp_path, "echo worst_error_pct = 12")
+    assert standin.main([str(config), "control", "--runs", str(tmp_path)]) == 1
+    assert standin.main([str(config), "nobench", "--runs", str(tmp_path)]) == 1

@@ -187,7 +187,56 @@ After pd falls, the wake delay runs four times for the bias to settle while the 
 | onelac_delay | xschem, cells/ | 15 x 15 um MIM capacitor charged by a 1:1 copy of the window's current, reset while start is low, into an inverter skewed to trip higher where the current is higher |
 | onelac_hctrl | SystemVerilog, rtl/ | handshake control, level and output registers, wake sequence, in kit cells only; each C-element is a majority gate of kit cells with its output fed back |
 
-`make hctrl` synthesises rtl/onelac_hctrl.sv with Yosys to the kit's cells (Liberty at typical) and onelac/hnetlist.py writes build/hctrl/onelac_hctrl.spice, with each instance's pins in the order of the kit's SPICE netlist and the supplies appended. The control is 114 cells, about 1300 transistors, 23 of them flip-flops. Every testbench of the clockless variant simulates those cells as transistors with the kit's cell netlists, never a zero-delay model.
+`make hctrl` synthesises rtl/onelac_hctrl.sv with Yosys to the kit's cells (Liberty at typical) and onelac/hnetlist.py writes build/hctrl/onelac_hctrl.spice, with each instance's pins in the order of the kit's SPICE netlist and the supplies appended. The control is 119 cells (build/hctrl/stat.txt), about 1350 transistors, 23 of them flip-flops. The output register, rtl/onelac_hreg.sv, is written in explicit kit cells, because every path into its flip-flops closes through the offer mutex, where no timing tool sees it: the level passes two delay cells before it is offered, grant_offer drives one kit buffer whose output clocks the register, and the release request is withdrawn only through a delay cell after full and the load multiplexers have settled.
+
+### Levels of verification of the clockless control
+
+No testbench uses a zero-delay model of the control. It is simulated at one of two levels.
+
+- Transistor level: the control as the kit's cell netlists (build/hctrl/onelac_hctrl.spice). The block testbenches of signoff/clockless.toml, the whole-circuit runs of sweeps/clockless.toml and the copy T of the control-alone testbench use it.
+- Mixed level: the control as its synthesised netlist in Icarus, co-simulated through d_cosim with one input and one output vector and d_cosim's own output delay of 1 ps; the latch, both mutexes, both delays, the analog core and the host stay transistors (spice/onelac_clockless_mixed.spice). The bridges switch with the edges of a kit cell and add no delay, and the latch's and both mutexes' requests carry the block testbenches' seeded noise. The latency ramp of sweeps/clockless_mixed.toml and the copy M of the control-alone testbench use it.
+
+The mixed level's netlist is written by onelac/hdelay.py from the same Yosys run, once for each Liberty corner: every instance carries its rise and fall delays from OpenSTA (flow/hctrl_delays.tcl) with the kit's Liberty and the estimated wire loads of the nets that leave the control (flow/hctrl_loads.tcl; the selects reach both trees), written as inertial delays, and every flip-flop has a monitor of setup, hold, recovery and clock pulse width from the same Liberty (benches/timing_check.v) that raises timing_fault. `make` builds build/hctrl/onelac_hctrl_typ.vvp, _slow.vvp and _fast.vvp, and each testbench picks the one that its corner's liberty parameter names:
+
+| Liberty | File | Stands in for |
+|---|---|---|
+| typical | sg13g2_stdcell_typ_1p20V_25C.lib | tt (1.2 V, 27 C) |
+| slow | sg13g2_stdcell_slow_1p08V_125C.lib | slow_cold (vddd 1.08 V, 0 C) |
+| fast | sg13g2_stdcell_fast_1p32V_m40C.lib | fast_hot (vddd 1.32 V, 100 C) |
+
+The kit has no Liberty at 0 C or 100 C, so at the extreme corners the mixed level's control runs at the Liberty's temperature, not the corner's. tests/test_hdelay.py runs one path of each written netlist in Icarus against OpenSTA's figure, tight enough that the wrong corner's delays or zero delays fail, makes a monitor fire with data inside the setup window and on recovery, and fails a missing or garbled Liberty or delay file.
+
+ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges that fall inside such a step back, which Icarus takes late (late_inputs, 0 in every run below), and make signoff judges the control-alone rows with onelac/standin.py, which runs the post on the same run folders; signoff/pending holds those rows with the reason.
+
+The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/hcompare.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless-levels` runs all three into results/clockless_levels.md, from which the figures below are taken (schematic, this commit's netlist):
+
+| Corner | Worst interval error | Intervals | Timing faults | Late inputs | CPU-seconds |
+|---|---|---|---|---|---|
+| typ (tt, 1.2 V, 25 C) | 3.5 % | 16 | 0 | 0 | 841 |
+| slow (ss, 1.08 V, 125 C) | 3.0 % | 16 | 0 | 0 | 818 |
+| fast (ff, 1.32 V, -40 C) | 3.9 % | 16 | 0 | 0 | 839 |
+
+Each input of the mixed-level control is loaded with the typical Liberty capacitance of the cell pins on its net (grant_step 14.4 fF, rst_n 66.5 fF); before those loads the waiting offer's select-to-grant interval differed by 7.8 % at typ, and 3.5 % with them.
+
+The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at every corner) is the offer mutex with the output register as kit transistor cells, a level register of kit flip-flops in front of it and a host. Each case starts from its own reset, fills the register, then races the host's acknowledge of that event against the next step's offer at the mutex, and offers one more step. The acknowledge is placed so that the offset at the mutex steps 3.5 ps, across the span where the mutex decides, and each request's arrival is timed at 30 % of the supply, below its NAND input's switching point. Every case must load the raced level, or drop it with ev_lost on the next event, and no flip-flop clocked by a grant may see its data inside the Liberty's setup or hold window (onelac/arbitration.py, on the transistor waveforms, with the Liberty of the corner's process). In the runs of `signoff sim signoff/clockless.toml arbitration --corner tt,slow_cold,fast_hot --samples 0` at this commit's netlist (schematic, 9 cases each, about 400 CPU-seconds each):
+
+| Corner | Offsets swept | Last load, first drop | Longest step | Wrong cases | Least setup, hold margin | Level and full ahead of grant_offer |
+|---|---|---|---|---|---|---|
+| tt | -31.5 to -7.4 ps | -22.1 and -20.9 ps | 4.22 ps | 0 | 346 and 251 ps | 764 and 548 ps |
+| slow_cold | -54.5 to -28.4 ps | -43.8 and -42.9 ps | 5.23 ps | 0 | 428 and 399 ps | 1032 and 801 ps |
+| fast_hot | -21.5 to +2.1 ps | -15.3 and -11.2 ps | 4.32 ps | 0 | 310 and 173 ps | 673 and 438 ps |
+
+The gap row allows 0.5 ps beyond 5 ps for the solver's timing of the edges. A negative offset is a release that reaches 30 % of the supply first; the mutex decides between 11 and 43 ps from equal arrival at that level.
+
+The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make clockless-levels` outside CI) gives the same three events as the transistor runs of results/clockless.md at every corner, with no timing fault and no late input. Its figures are from results/clockless_levels.md (schematic, this commit's netlist), the transistor figures from the runs named in the table above:
+
+| Corner | Latency, mixed | Latency, transistors | Loop cycle, mixed | Loop cycle, transistors | CPU-seconds per simulated us, mixed |
+|---|---|---|---|---|---|
+| tt | 154.2 ns | 153.6 ns | 244.8 ns | 244.9 ns | 40.9 |
+| slow_cold | 179.1 ns | 177.9 ns | 300.1 ns | 299.7 ns | 41.4 |
+| fast_hot | 179.3 ns | 179.3 ns | 187.8 ns | 188.2 ns | 38.5 |
+
+At the transistor level the same ramp took 146 CPU-seconds per simulated microsecond at tt. The latency differs by 1.2 ns at most and the loop cycle by 0.4 ns: the control is a few ns of both, and the control-alone comparison above is the test that can fail on it.
 
 ### Results of the clockless variant
 
@@ -213,7 +262,7 @@ The block rows below are from `signoff run signoff/clockless.toml --only spec` a
 
 D is 185, 241 and 294 ns at fast_hot, tt and slow_cold. The planted fault tests/faults/delay_cap_third.patch draws the delay's capacitor at a third of its area, and delay_floor must fail on it.
 
-The whole-circuit rows are in sweeps/clockless.toml and run outside CI with `make clockless`. With the control as transistors a run must hold 1 ns steps, reltol 1e-4 and abstol 1e-13 (doc/failures.rst gives why), and it then costs 2.4 to 5.3 CPU-minutes for each microsecond simulated at tt, so those rows at every corner (about 640 us simulated) would take 25 to 55 CPU-hours against CI's 60 CPU-minutes. results/clockless.md gives the runs made so far, and every row not run stands in signoff/pending.
+The whole-circuit rows are in sweeps/clockless.toml and run outside CI with `make clockless`. With the control as transistors a run must hold 1 ns steps, reltol 1e-4 and abstol 1e-13 (doc/failures.rst gives why), and it then costs 2.4 to 5.3 CPU-minutes for each microsecond simulated at tt, so those rows at every corner (about 640 us simulated) would take 25 to 55 CPU-hours against CI's 100 CPU-minutes. results/clockless.md gives the runs made so far, and every row not run stands in signoff/pending.
 
 The whole-circuit runs made so far are below, each with `signoff sim sweeps/clockless.toml BENCH --corner CORNER --samples 0` with the extracted window core and the other cells as schematics, and results/clockless.md lists them row by row. The parked runs at slow_cold and the slow host ran with the testbenches of commit 38159e9, the others with those of commit 3fe2d82, and the circuit is the same in both. Those earlier runs had the host of the earlier rig, whose acknowledge came within 50 ns of ev_req, and their parked runs lasted 6 us, which armed inside. Commit 38159e9 empties the host's delay when the request falls, which only the slow host depends on, and runs the parked cases to 10.5 us, because at slow_cold the macro arms only after 6.2 us.
 
@@ -232,7 +281,7 @@ The loop cycle is printed by the latency testbench; its row was moved there from
 
 ## Using it
 
-The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout and matplotlib draw the pictures. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, xschem, Magic, Verilator with ngspice's vlnggen, Icarus Verilog 13, Yosys, OpenSTA (`sta`) and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, and the IHP SG13G2 PDK under `$PDK_ROOT`. KLayout and matplotlib draw the pictures. It also needs `signoff`, the sign-off command of this team: its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 To run the full-scale sine at the typical corner and write the event table (build/demo/events.csv) and a plot (build/demo/sine_full.png):
 
@@ -250,7 +299,7 @@ One testbench at one corner, while you design, is run with `signoff sim signoff/
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`. After `make test`, `make plots` draws the datasheet's threshold and spectrum plots, and `make flow` takes the control logic through the OpenROAD flow into build/flow.
 
-`make clockless` runs the whole-circuit testbenches of the clockless variant (sweeps/clockless.toml) at every corner, two at a time, and writes results/clockless.md. It takes many CPU-hours (see the clockless results above). To run one of them at one corner, use `signoff sim sweeps/clockless.toml clockless_latency --corner tt --samples 0`.
+`make clockless` runs the whole-circuit testbenches of the clockless variant with the control as transistors (sweeps/clockless.toml) at every corner, two at a time, and writes results/clockless.md. It takes many CPU-hours (see the clockless results above). To run one of them at one corner, use `signoff sim sweeps/clockless.toml clockless_latency_cells --corner tt --samples 0`. It first runs `make clockless-levels`, which runs the mixed-level latency ramp (sweeps/clockless_mixed.toml) at the three corners and the control-alone testbench (signoff/hctrl.toml) at its three Liberty corners, two at a time, and writes results/clockless_levels.md with the figures, the rows judged and the CPU time of each run: about 5 CPU-minutes for each latency run and 14 for each control run, some 40 minutes of wall time two at a time.
 
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
