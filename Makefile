@@ -218,15 +218,21 @@ source: all $(SOURCE_COARSE)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration whole, all at once so that the longest sets the wall
-# time, print each one's output in turn, judge the mixed-level rows from the
-# runs' own figures, then print the open items whatever the verdict
+# Run every configuration whole, judge the mixed-level rows from the runs' own
+# figures, then print the open items whatever the verdict. signoff/hctrl.toml
+# is one single-threaded run of about 14 CPU-minutes, so it runs on one core
+# beside the others, which take the remaining cores in turn; each one's output
+# is printed when all are done.
+SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+SIDE_CONFIG := signoff/hctrl.toml
 signoff: all
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
-	for config in $(CONFIGS); do \
+	( signoff run $(SIDE_CONFIG) -j 1 > build/signoff-logs/hctrl.log 2>&1; \
+	  echo $$? > build/signoff-logs/hctrl.status ) & \
+	for config in $(filter-out $(SIDE_CONFIG),$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
-	    ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
-	      echo $$? > build/signoff-logs/$$name.status ) & \
+	    signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-logs/$$name.log 2>&1; \
+	    echo $$? > build/signoff-logs/$$name.status; \
 	done; \
 	wait; \
 	status=0; \
@@ -237,7 +243,7 @@ signoff: all
 	    test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "Mixed-level rows judged from the runs above (signoff voids each run, see signoff/pending)"; \
-	$(PYTHON) -m onelac.standin signoff/hctrl.toml control --runs build/signoff/hctrl || status=1; \
+	$(PYTHON) -m onelac.standin $(SIDE_CONFIG) control --runs build/signoff/hctrl || status=1; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status
