@@ -219,21 +219,24 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole, judge the mixed-level rows from the runs' own
-# figures, then print the open items whatever the verdict. signoff/hctrl.toml
-# is one single-threaded run of about 14 CPU-minutes, so it runs on one core
-# beside the others, which take the remaining cores in turn; each one's output
-# is printed when all are done.
-SIGNOFF_JOBS := $(shell n=$$(nproc); echo $$(( n > 1 ? n - 1 : 1 )))
+# figures, then print the open items whatever the verdict. The configurations
+# run in three lanes at once, each on its own share of the cores, so that the
+# longest lane sets the wall time: signoff/hctrl.toml, one single-threaded run
+# of about 14 CPU-minutes, on one core; signoff/onelac.toml, about 45
+# CPU-minutes, on half of them; and the others in turn on the rest. Each one's
+# output is printed when all are done.
 SIDE_CONFIG := signoff/hctrl.toml
+WIDE_CONFIG := signoff/onelac.toml
+REST_CONFIGS := $(filter-out $(SIDE_CONFIG) $(WIDE_CONFIG),$(CONFIGS))
+WIDE_JOBS := $(shell n=$$(nproc); j=$$(( n / 2 )); echo $$(( j > 0 ? j : 1 )))
+REST_JOBS := $(shell n=$$(nproc); j=$$(( n - 1 - n / 2 )); echo $$(( j > 0 ? j : 1 )))
 signoff: all
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs; \
-	( signoff run $(SIDE_CONFIG) -j 1 > build/signoff-logs/hctrl.log 2>&1; \
-	  echo $$? > build/signoff-logs/hctrl.status ) & \
-	for config in $(filter-out $(SIDE_CONFIG),$(CONFIGS)); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-logs/$$name.log 2>&1; \
-	    echo $$? > build/signoff-logs/$$name.status; \
-	done; \
+	run() { name=$$(basename $$1 .toml); signoff run $$1 -j $$2 > build/signoff-logs/$$name.log 2>&1; \
+	        echo $$? > build/signoff-logs/$$name.status; }; \
+	run $(SIDE_CONFIG) 1 & \
+	run $(WIDE_CONFIG) $(WIDE_JOBS) & \
+	( for config in $(REST_CONFIGS); do run $$config $(REST_JOBS); done ) & \
 	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \

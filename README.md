@@ -228,7 +228,7 @@ The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at 
 
 The gap row allows 0.5 ps beyond 5 ps for the solver's timing of the edges. A negative offset is a release that reaches 30 % of the supply first; the mutex decides between 11 and 43 ps from equal arrival at that level.
 
-The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make clockless-levels` outside CI) gives the same three events as the transistor runs of results/clockless.md at every corner, with no timing fault and no late input. Its figures are from results/clockless_levels.md (schematic, this commit's netlist), the transistor figures from the runs named in the table above:
+The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make clockless-levels` outside CI) gives the same three events as the transistor runs of results/clockless.md at every corner, with no timing fault and no late input. Its figures are from results/clockless_levels.md (schematic, this commit's netlist). The transistor figures are from the runs named in the table above, which were made before the output register gained its second level delay cell, its release delay and its grant buffer, and have not been repeated since:
 
 | Corner | Latency, mixed | Latency, transistors | Loop cycle, mixed | Loop cycle, transistors | CPU-seconds per simulated us, mixed |
 |---|---|---|---|---|---|
@@ -236,7 +236,7 @@ The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make c
 | slow_cold | 179.1 ns | 177.9 ns | 300.1 ns | 299.7 ns | 41.4 |
 | fast_hot | 179.3 ns | 179.3 ns | 187.8 ns | 188.2 ns | 38.5 |
 
-At the transistor level the same ramp took 146 CPU-seconds per simulated microsecond at tt. The latency differs by 1.2 ns at most and the loop cycle by 0.4 ns: the control is a few ns of both, and the control-alone comparison above is the test that can fail on it.
+At the transistor level the same ramp took 146 CPU-seconds per simulated microsecond at tt. The latency differs by 1.2 ns at most and the loop cycle by 0.4 ns: the control is a few ns of both, so these runs cannot tell the levels apart, and the control-alone comparison above is the test that can fail on the control.
 
 ### Results of the clockless variant
 

@@ -1,10 +1,10 @@
 # Clockless control at the mixed level
 
-Written by `make clockless-levels` (onelac/levels.py) from commit b648b49 with uncommitted changes on 2026-12-23.
+Written by `signoff sim sweeps/clockless_mixed.toml clockless_latency --corner tt,slow_cold,fast_hot --samples 0 -j 3; signoff sim signoff/hctrl.toml control --corner typ,slow,fast --samples 0 -j 3` (onelac/levels.py) from commit a45ccb5 with uncommitted changes on 2026-12-23.
 
 Mixed level: the control as its synthesised netlist in Icarus with the delays of the corner's Liberty (typical at tt, slow at slow_cold, fast at fast_hot), everything else transistors. The figures are the benches' posts run on each run's folder; steps back are the co-simulation's rejected time points, and late inputs the control's input edges inside one.
 
-## Latency ramp, whole circuit (signoff/clockless.toml, clockless_latency)
+## Latency ramp, whole circuit (sweeps/clockless_mixed.toml, clockless_latency)
 
 | Corner | Latency | Loop cycle | Missed, extra | Timing faults | Steps back | Late inputs | CPU s | Simulated us | CPU s per us |
 |---|---|---|---|---|---|---|---|---|---|
