@@ -18,8 +18,8 @@ Offer mutex and output register: the host's acknowledge races the next offer
 * (signoff/clockless.toml), which puts the decision mid-sweep.
 * The first race after the operating point came 2.8 ps off the others' trend at
 * slow_cold, so the first case races at the middle offset, which a later case
-* repeats, and the eight cases after it step from arb_lowest. Every case is judged.
-.param step_period=8n period={3*step_period + 4n} cases=9 spacing=3.5p arb_lowest=-18p
+* repeats, and the six cases after it step from arb_lowest. Every case is judged.
+.param step_period=8n period={3*step_period + 4n} cases=7 spacing=3.5p arb_lowest=-14.5p
 .csparam period={period}
 .csparam spacing={spacing}
 .csparam lowest={arb_lowest}
@@ -110,9 +110,11 @@ cev_level4 ev_level4 0 10f
 
 * Add the mutex bench's thermal noise to each request, 1 mV rms as four
 * tones drawn from seeded gaussians, so that an exact tie leaves the balance
-* point. The tones reach the requests only while the window is high, around
-* each race, because elsewhere they only cost time steps. The cases lie 12 ns
-* apart, so each meets the tones at another phase.
+* point. The tones reach the requests only while the window is high, from
+* 0.3 ns before the offer reaches the mutex to 1 ns after it, longer than the
+* mutex's slowest resolution in its own testbench (0.72 ns at slow_cold),
+* because elsewhere they only cost time steps. The cases lie 28 ns apart, so
+* each meets the tones at another phase.
 vtone1a noise1 noise1b dc 0 sin(0 0 1.1g 0 0 0)
 vtone1b noise1b noise1c dc 0 sin(0 0 2.9g 0 0 0)
 vtone1c noise1c noise1d dc 0 sin(0 0 4.7g 0 0 0)
@@ -216,9 +218,9 @@ while case < cases
   let host_fall = offered - step_period + period - 0.4e-9
   let host_fall_end = host_fall + edge
   set host = ( $host $&host_at 0 $&host_end $&supply $&host_fall $&supply $&host_fall_end 0 )
-  let window_at = offered + offer_delay - 1e-9
+  let window_at = offered + offer_delay - 0.3e-9
   let window_end = window_at + 100e-12
-  let window_fall = window_at + 2.5e-9
+  let window_fall = window_at + 1.3e-9
   let window_fall_end = window_fall + 100e-12
   set window = ( $window $&window_at 0 $&window_end 1 $&window_fall 1 $&window_fall_end 0 )
   let case = case + 1

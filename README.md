@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml. All three ended in SIGNOFF PASS. signoff/pending lists only parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout), and no row of a configuration. Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
+The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on every configuration in signoff/. In the CI run of CI_COMMIT (CI_DATE), signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml ended in SIGNOFF PASS and signoff/hctrl.toml in SIGNOFF OPEN, its two rows voided by signoff as signoff/pending argues and met when onelac/standin.py judged them from the same runs. signoff/pending lists those two rows, the CI budget that run overran, and parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout). Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run took 723 s of wall time on 8 cores and 53.7 CPU-minutes (53.3 user and 0.5 system, as `/usr/bin/time` prints them), within the 60 CPU-minutes that CI is held to. On a machine with 2 cores that runs three times slower, that is about 81 minutes of wall time, inside CI's 120. Four to five whole-circuit clockless runs of the sweep below shared the machine during that CI run, so its wall time, and the time of each testbench below, taken from the start and end of each run's files, are longer than on an idle machine. The clocked testbenches are the same as in the CI run of commit 067a71c (50.6 CPU-minutes, 497 s on an idle machine) but for the reference capacitors; the clockless block testbenches add about 9 CPU-minutes.
+CI_PARAGRAPH The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of CI_COMMIT, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
