@@ -271,7 +271,7 @@ The arbitration testbench plans each case's acknowledge so that release_req reac
 
 Cause: four. At reltol 1e-3 the calibrated offset lay 9 ps from a run at reltol 1e-4, abstol 1e-13 and chgtol 1e-16 (1.2 ps at reltol 1e-4 alone). The cases followed each other without a reset, so a dropped event, one handshake fewer, left the register's parity bits inverted for every later case, and release_req then rose through the other input of its xor, 40 ps faster than in the calibration. The offset was timed where the requests cross half the supply, where the deciding mutex slows the losing request's edge, so the measured step grew where the mutex decides. And the mutex decides at another planned offset at each corner (near -6 ps at tt, -29 ps at slow_cold and +6 ps at fast_hot), while the first step came 0.4 ns after the reset was released, inside the flop's recovery time at slow_cold.
 
-Fix: the testbench solves at reltol 1e-4 and starts each case from a reset of its own, 1.8 ns before its first step, with a step that fills the register, the raced step and one more, so every race meets the register in the calibrated state. Each request's arrival is timed at 30 % of the supply, below the NAND inputs' switching point, where the steps were 3.3 to 5.4 ps for a planned 4 ps. The sweep has eight cases 3.5 ps apart, and each corner sets its first planned offset (arb_lowest in signoff/clockless.toml) so that the decision lies mid-sweep.
+Fix: the testbench solves at reltol 1e-4 and starts each case from a reset of its own, 1.8 ns before its first step, with a step that fills the register, the raced step and one more, so every race meets the register in the calibrated state. Each request's arrival is timed at 30 % of the supply, below the NAND inputs' switching point, where the steps were 3.3 to 5.4 ps for a planned 4 ps. The sweep has six cases 3.5 ps apart after a first case at the middle offset (the first race after the operating point came 2.8 ps off the others' trend at slow_cold), and each corner sets its first planned offset (arb_lowest in signoff/clockless.toml) so that the decision lies mid-sweep.
 
 Control-alone testbench too slow for CI
 ---------------------------------------

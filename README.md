@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on every configuration in signoff/. In the CI run of CI_COMMIT (CI_DATE), signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml ended in SIGNOFF PASS and signoff/hctrl.toml in SIGNOFF OPEN, its two rows voided by signoff as signoff/pending argues and met when onelac/standin.py judged them from the same runs. signoff/pending lists those two rows, the CI budget that run overran, and parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout). Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
+The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on every configuration in signoff/. In the CI run of commit 84e8e52 (2026-12-23), signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml ended in SIGNOFF PASS and signoff/hctrl.toml in SIGNOFF OPEN, its two rows voided by signoff as signoff/pending argues and met when onelac/standin.py judged them from the same runs. signoff/pending lists those two rows and parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout). Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -70,31 +70,33 @@ The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-CI_PARAGRAPH The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of CI_COMMIT, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
+The CI run of commit 84e8e52 took 873 s of wall time on 8 cores and 92.0 CPU-minutes (91.5 user and 0.5 system, as `/usr/bin/time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to. `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 46 minutes of wall time or more, inside CI's 120. The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of commit 84e8e52, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
-| ramp (16 mismatch samples) | 16 | 91 s (at most 156 s) | 1462 s |
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 101 s (at most 121 s) | 906 s |
-| ripple | 6 | 86 s | 517 s |
-| delay (clockless, 4 mismatch samples at fast_hot) | 7 | 64 s (at most 118 s) | 449 s |
-| model (block runs, then the two-tone input) | 3 | 142 s | 426 s |
-| sine_full | 1 | 208 s | 208 s |
-| flow | 1 | 156 s | 156 s |
-| select | 3 | 39 s | 116 s |
-| wake | 3 | 27 s | 81 s |
-| latch (clockless) | 3 | 26 s | 79 s |
-| powerdown | 2 | 28 s | 55 s |
-| window | 3 | 16 s | 49 s |
-| tree | 3 | 12 s | 37 s |
-| mutex (clockless) | 3 | 11 s | 34 s |
-| window core alone (window.toml) | 3 | 10 s | 31 s |
-| bias_startup | 3 | 8 s | 24 s |
-| taps | 3 | 4 s | 11 s |
-| delay_alone (clockless) | 3 | 2 s | 6 s |
-| logic | 1 | 5 s | 5 s |
+| ramp (16 mismatch samples) | 16 | 64 s (at most 122 s) | 1031 s |
+| arbitration (clockless, offer mutex and output register) | 3 | 341 s (at most 350 s) | 1024 s |
+| control (clockless control alone, both copies, typ) | 1 | 837 s | 837 s |
+| sine_half (upper and lower half, 4 mismatch samples) | 9 | 83 s (at most 90 s) | 743 s |
+| ripple | 6 | 69 s (at most 75 s) | 414 s |
+| model (block runs, then the two-tone input) | 3 | 125 s (at most 128 s) | 376 s |
+| delay (clockless, 4 mismatch samples at fast_hot) | 7 | 50 s (at most 91 s) | 351 s |
+| sine_full | 1 | 137 s | 137 s |
+| select | 3 | 40 s (at most 54 s) | 119 s |
+| flow | 1 | 112 s | 112 s |
+| wake | 3 | 21 s (at most 22 s) | 62 s |
+| window core alone (window.toml) | 3 | 19 s (at most 22 s) | 58 s |
+| latch (clockless) | 3 | 17 s (at most 18 s) | 51 s |
+| powerdown | 2 | 19 s (at most 19 s) | 37 s |
+| window | 3 | 11 s (at most 11 s) | 34 s |
+| tree | 3 | 9 s (at most 10 s) | 28 s |
+| mutex (clockless) | 3 | 8 s (at most 8 s) | 25 s |
+| bias_startup | 3 | 5 s (at most 6 s) | 16 s |
+| taps | 3 | 3 s (at most 4 s) | 9 s |
+| delay_alone (clockless) | 3 | 1 s (at most 1 s) | 4 s |
+| logic | 1 | 3 s | 3 s |
 
-Eight of the 16 ramp samples of that run stopped short once or more and were resumed (six once, one twice, one four times), against seven before the reference capacitors. The capacitors cut each reference's largest excursion at a select edge to 0.59 mV on vrefh and 1.09 mV on vrefl at tt (0.86 and 1.42 mV at fast_hot), from 2.46 and 10.78 mV without them, but they did not cure the stops, so the ramp keeps its resume path and no testbench was given a longer step. Three recorded attempts on the cause are in doc/failures.rst and the design review's finding 17. The ramp's 16 samples at tt took 759.6 CPU-seconds before the capacitors and 885.9 after, in runs made outside CI.
+Eight of the 16 ramp samples of the CI run of commit 38159e9 stopped short once or more and were resumed (six once, one twice, one four times), against seven before the reference capacitors. The capacitors cut each reference's largest excursion at a select edge to 0.59 mV on vrefh and 1.09 mV on vrefl at tt (0.86 and 1.42 mV at fast_hot), from 2.46 and 10.78 mV without them, but they did not cure the stops, so the ramp keeps its resume path and no testbench was given a longer step. Three recorded attempts on the cause are in doc/failures.rst and the design review's finding 17. The ramp's 16 samples at tt took 759.6 CPU-seconds before the capacitors and 885.9 after, in runs made outside CI.
 
 Two sweeps outside CI complete the corners. `make mismatch` (results/mismatch.md, from commit dbb5c96) ran the ramp over 64 samples at tt and 16 at each extreme corner: the worst threshold error was 2.01 mV at tt (mean 1.21 mV, sigma 0.34 mV), 1.94 mV at slow_cold and 2.49 mV at fast_hot, and no run failed. `make crossings` (results/crossings.md, from the same commit) ran each block's shortest testbench and sine_half at three crossings of the corner ranges (slow and cold with the resistors and capacitors fast; fast and hot with both supplies low; fast and hot with the resistors and capacitors slow), and every row was met there.
 
@@ -218,15 +220,15 @@ The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two 
 
 Each input of the mixed-level control is loaded with the typical Liberty capacitance of the cell pins on its net (grant_step 14.4 fF, rst_n 66.5 fF); before those loads the waiting offer's select-to-grant interval differed by 7.8 % at typ, and 3.5 % with them.
 
-The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at every corner) is the offer mutex with the output register as kit transistor cells, a level register of kit flip-flops in front of it and a host. Each case starts from its own reset, fills the register, then races the host's acknowledge of that event against the next step's offer at the mutex, and offers one more step. The acknowledge is placed so that the offset at the mutex steps 3.5 ps, across the span where the mutex decides, and each request's arrival is timed at 30 % of the supply, below its NAND input's switching point. Every case must load the raced level, or drop it with ev_lost on the next event, and no flip-flop clocked by a grant may see its data inside the Liberty's setup or hold window (onelac/arbitration.py, on the transistor waveforms, with the Liberty of the corner's process). In the runs of `signoff sim signoff/clockless.toml arbitration --corner tt,slow_cold,fast_hot --samples 0` at this commit's netlist (schematic, 9 cases each, about 400 CPU-seconds each):
+The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at every corner) is the offer mutex with the output register as kit transistor cells, a level register of kit flip-flops in front of it and a host. Each case starts from its own reset, fills the register, then races the host's acknowledge of that event against the next step's offer at the mutex, and offers one more step. The acknowledge is placed so that the offset at the mutex steps 3.5 ps over six cases across the span where the mutex decides (each corner places the span's start, arb_lowest in signoff/clockless.toml), after a first case at the middle offset, and each request's arrival is timed at 30 % of the supply, below its NAND input's switching point. Every case must load the raced level, or drop it with ev_lost on the next event, and no flip-flop clocked by a grant may see its data inside the Liberty's setup or hold window (onelac/arbitration.py, on the transistor waveforms, with the Liberty of the corner's process). In the runs of `signoff sim signoff/clockless.toml arbitration --corner tt,slow_cold,fast_hot --samples 0` at this commit (schematic, 7 cases each, about 335 CPU-seconds each):
 
 | Corner | Offsets swept | Last load, first drop | Longest step | Wrong cases | Least setup, hold margin | Level and full ahead of grant_offer |
 |---|---|---|---|---|---|---|
-| tt | -31.5 to -7.4 ps | -22.1 and -20.9 ps | 4.22 ps | 0 | 346 and 251 ps | 764 and 548 ps |
-| slow_cold | -54.5 to -28.4 ps | -43.8 and -42.9 ps | 5.23 ps | 0 | 428 and 399 ps | 1032 and 801 ps |
-| fast_hot | -21.5 to +2.1 ps | -15.3 and -11.2 ps | 4.32 ps | 0 | 310 and 173 ps | 673 and 438 ps |
+| tt | -28.2 to -12.0 ps | -22.4 and -20.6 ps | 3.98 ps | 0 | 347 and 250 ps | 764 and 548 ps |
+| slow_cold | -50.2 to -30.8 ps | -41.7 and -41.3 ps | 4.50 ps | 0 | 428 and 397 ps | 1032 and 802 ps |
+| fast_hot | -18.7 to -2.3 ps | -11.9 and -11.1 ps | 3.90 ps | 0 | 310 and 172 ps | 673 and 437 ps |
 
-The gap row allows 0.5 ps beyond 5 ps for the solver's timing of the edges. A negative offset is a release that reaches 30 % of the supply first; the mutex decides between 11 and 43 ps from equal arrival at that level.
+The gap row allows 0.5 ps beyond 5 ps for the solver's timing of the edges. A negative offset is a release that reaches 30 % of the supply first; the mutex decides between 11 and 42 ps from equal arrival at that level.
 
 The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make clockless-levels` outside CI) gives the same three events as the transistor runs of results/clockless.md at every corner, with no timing fault and no late input. Its figures are from results/clockless_levels.md (schematic, this commit's netlist). The transistor figures are from the runs named in the table above, which were made before the output register gained its second level delay cell, its release delay and its grant buffer, and have not been repeated since:
 
