@@ -66,7 +66,8 @@ def write(args):
              "| Corner | Latency | Loop cycle | Missed, extra | Timing faults | Steps back | Late inputs "
              "| CPU s | Simulated us | CPU s per us |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, found, cpu, span in bench_runs(args.latency_config, "clockless_latency", args.mixed, "ev_req"):
+    latency = bench_runs(args.latency_config, "clockless_latency", args.mixed, "ev_req")
+    for corner, found, cpu, span in latency:
         lines.append(f"| {corner} | {number(found, 'latency_ns')} ns | {number(found, 'loop_cycle_ns')} ns "
                      f"| {number(found, 'missed_events', '{:.0f}')}, {number(found, 'extra_events', '{:.0f}')} "
                      f"| {number(found, 'timing_faults', '{:.0f}')} | {number(found, 'cosim_reversals', '{:.0f}')} "
@@ -76,13 +77,16 @@ def write(args):
               "every interval, edge by edge, between the two copies.", "",
               "| Corner | Worst interval error | Intervals | Events | Timing faults | Steps back | Late inputs "
               "| CPU s |", "|---|---|---|---|---|---|---|---|"]
-    for corner, found, cpu, _ in bench_runs(args.control_config, "control", args.control, "vddd"):
+    control = bench_runs(args.control_config, "control", args.control, "vddd")
+    for corner, found, cpu, _ in control:
         lines.append(f"| {corner} | {number(found, 'worst_error_pct')} % | {number(found, 'intervals', '{:.0f}')} "
                      f"| {number(found, 'events', '{:.0f}')} | {number(found, 'timing_faults', '{:.0f}')} "
                      f"| {number(found, 'cosim_reversals', '{:.0f}')} | {number(found, 'late_inputs', '{:.0f}')} "
                      f"| {cpu:.0f} |")
-    missed = judge(args.latency_config, "clockless_latency", args.mixed) + judge(args.control_config, "control",
-                                                                                 args.control)
+    # judge the rows from the figures read above, without running the posts again
+    missed = (judge(args.latency_config, "clockless_latency", args.mixed,
+                    {corner: found for corner, found, *_ in latency})
+              + judge(args.control_config, "control", args.control, {corner: found for corner, found, *_ in control}))
     lines += ["", f"{missed} rows missed or not measured." if missed else
               "Every row of both benches is met at every corner it names."]
     Path(args.out).write_text("\n".join(lines) + "\n")

@@ -60,32 +60,50 @@ def figures(bench, corner, folder):
     return found
 
 
-def judge(config, bench_name, root):
+def wanted_rows(rows, corners, corner_name):
+    """The rows that a corner must meet."""
+    return [row for row in rows if corner_name in row.get("corners", corners)]
+
+
+def judge_found(wanted, found):
+    """Print each row against the figures of one run, and count those missed or not printed."""
+    failed = 0
+    for row in wanted:
+        name = row["figure"].split(".", 1)[1]
+        if name not in found:
+            progress(f"  {row['name']}: not printed")
+            failed += 1
+            continue
+        value = found[name]
+        met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+        bound = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
+        progress(f"  {row['name']}: {value:g} {row.get('unit', '')} ({bound}) {'met' if met else 'MISSED'}")
+        failed += not met
+    return failed
+
+
+def judge(config, bench_name, root, found_by_corner=None):
+    """Rows missed or not measured; found_by_corner holds figures already read, by corner."""
     bench, corners, rows = rows_of(config, bench_name)
     failed = 0
     for corner_name, corner in corners.items():
         folder = Path(root) / "spec" / bench_name / corner_name
         progress(f"{bench_name} at {corner_name}: {folder}")
-        wanted = [row for row in rows if corner_name in row.get("corners", corners)]
+        wanted = wanted_rows(rows, corners, corner_name)
         if not wanted:
             continue
         try:
-            found = figures(bench, corner, folder)
+            if found_by_corner is None:
+                found = figures(bench, corner, folder)
+            elif corner_name in found_by_corner:
+                found = found_by_corner[corner_name]
+            else:
+                raise ValueError(f"no run folder {folder}")
         except ValueError as error:
             progress(f"  failed: {error}")
             failed += len(wanted)
             continue
-        for row in wanted:
-            name = row["figure"].split(".", 1)[1]
-            if name not in found:
-                progress(f"  {row['name']}: not printed")
-                failed += 1
-                continue
-            value = found[name]
-            met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
-            bound = " ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row)
-            progress(f"  {row['name']}: {value:g} {row.get('unit', '')} ({bound}) {'met' if met else 'MISSED'}")
-            failed += not met
+        failed += judge_found(wanted, found)
     return failed
 
 

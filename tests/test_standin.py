@@ -73,3 +73,11 @@ def test_main_exits_nonzero_on_a_miss(tmp_path):
     config = write(tmp_path, "echo worst_error_pct = 12")
     assert standin.main([str(config), "control", "--runs", str(tmp_path)]) == 1
     assert standin.main([str(config), "nobench", "--runs", str(tmp_path)]) == 1
+
+
+def test_figures_already_read_are_judged_without_the_post(tmp_path):
+    # the post would fail, so a pass shows that it was not run again
+    config = write(tmp_path, "exit 1")
+    assert standin.judge(config, "control", tmp_path, {"typ": {"worst_error_pct": 3.5}}) == 0
+    assert standin.judge(config, "control", tmp_path, {"typ": {"worst_error_pct": 12.0}}) == 1
+    assert standin.judge(config, "control", tmp_path, {"slow": {"worst_error_pct": 1.0}}) == 1
