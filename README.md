@@ -70,7 +70,7 @@ The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run of commit 84e8e52 took 873 s of wall time on 8 cores and 92.0 CPU-minutes (91.5 user and 0.5 system, as `/usr/bin/time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to. `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 46 minutes of wall time or more, inside CI's 120. The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of commit 84e8e52, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
+The CI run of commit 84e8e52 took 873 s of wall time on 8 cores and 92.0 CPU-minutes (91.5 user and 0.5 system, as `/usr/bin/time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to. A second clean-clone run, of commit 8606f0d with the same testbenches, took 966 s and 101.9 CPU-minutes (101.3 user and 0.6 system), over the 100: the budget holds with no margin, and the clockless benches added here (arbitration about 17 and control about 14 CPU-minutes) are where it must be cut. `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 46 minutes of wall time or more, inside CI's 120. The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of commit 84e8e52, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
