@@ -20,7 +20,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 STIMULUS := build/benches/ramp_stimulus.inc
 
 .PHONY: all netlists cosim hctrl stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings clockless \
-	clockless-levels noise kickback source clean
+	clockless-sweep clockless-check noise kickback source clean
 
 all: netlists cosim hctrl stimulus layout
 
@@ -38,7 +38,7 @@ hctrl: $(HCTRL) $(HREG) $(HMIXED)
 
 # Synthesise the handshake control to kit cells and write it as SPICE. The kit's
 # Verilog models do not parse in Yosys, so the cells come from the Liberty file.
-$(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_hreg.sv rtl/onelac_celement.sv rtl/onelac_rest.sv onelac/hnetlist.py
+$(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_hreg.sv rtl/onelac_celement.sv rtl/onelac_rest.sv onelac/writers/clockless_netlist.py
 	rm -rf build/hctrl && mkdir -p build/hctrl
 	yosys -q -l build/hctrl/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
 	    read_verilog -sv rtl/onelac_celement.sv rtl/onelac_rest.sv rtl/onelac_hreg.sv rtl/onelac_hctrl.sv; \
@@ -48,11 +48,11 @@ $(HCTRL): rtl/onelac_hctrl.sv rtl/onelac_hreg.sv rtl/onelac_celement.sv rtl/onel
 	    rename -enumerate; tee -o build/hctrl/stat.txt stat -liberty $(STDCELL_LIB); \
 	    write_json build/hctrl/onelac_hctrl.json; write_verilog -noattr build/hctrl/onelac_hctrl.v" \
 	    || { cat build/hctrl/yosys.log; exit 1; }
-	$(PYTHON) -m onelac.hnetlist build/hctrl/onelac_hctrl.json --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
+	$(PYTHON) -m onelac.writers.clockless_netlist build/hctrl/onelac_hctrl.json --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
 
 # Synthesise the output register alone for its arbitration testbench. It
 # depends on the control's netlist, because that rule empties build/hctrl.
-$(HREG): rtl/onelac_hreg.sv onelac/hnetlist.py $(HCTRL)
+$(HREG): rtl/onelac_hreg.sv onelac/writers/clockless_netlist.py $(HCTRL)
 	yosys -q -l build/hctrl/hreg_yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
 	    read_verilog -sv rtl/onelac_hreg.sv; \
 	    synth -top onelac_hreg -flatten; dfflibmap -liberty $(STDCELL_LIB); \
@@ -60,7 +60,7 @@ $(HREG): rtl/onelac_hreg.sv onelac/hnetlist.py $(HCTRL)
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	    tee -o build/hctrl/hreg_stat.txt stat -liberty $(STDCELL_LIB); \
 	    write_json build/hctrl/onelac_hreg.json" || { cat build/hctrl/hreg_yosys.log; exit 1; }
-	$(PYTHON) -m onelac.hnetlist build/hctrl/onelac_hreg.json --top onelac_hreg \
+	$(PYTHON) -m onelac.writers.clockless_netlist build/hctrl/onelac_hreg.json --top onelac_hreg \
 	    --cells $(STDCELL)/spice/sg13g2_stdcell.spice --out $@
 
 # The control with the Liberty delays of each corner, for the mixed level: the
@@ -81,15 +81,15 @@ build/hctrl/onelac_hctrl_%.sdf: $(HCTRL) flow/hctrl_delays.tcl flow/hctrl_loads.
 	    || { cat build/hctrl/sta_$*.log; exit 1; }
 	@! grep -E '^(Error|Warning)' build/hctrl/sta_$*.log || { echo "OpenSTA complained at $*" >&2; exit 1; }
 
-build/hctrl/onelac_hctrl_%.v: build/hctrl/onelac_hctrl_%.sdf onelac/hdelay.py
-	$(PYTHON) -m onelac.hdelay verilog build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_$*) --sdf $< \
+build/hctrl/onelac_hctrl_%.v: build/hctrl/onelac_hctrl_%.sdf onelac/writers/clockless_delays.py
+	$(PYTHON) -m onelac.writers.clockless_delays verilog build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_$*) --sdf $< \
 	    --loops build/hctrl/onelac_hctrl_$*.loops --slews build/hctrl/onelac_hctrl_$*.slews --corner $* --out $@
 
 build/hctrl/onelac_hctrl_%.vvp: build/hctrl/onelac_hctrl_%.v benches/timing_check.v
 	iverilog -gspecify -g2012 -s onelac_hctrl_cosim -o $@ benches/timing_check.v $<
 
-$(HMIXED): $(HCORNERS:%=build/hctrl/onelac_hctrl_%.vvp) onelac/hdelay.py
-	$(PYTHON) -m onelac.hdelay spice build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_typ) --out $@ \
+$(HMIXED): $(HCORNERS:%=build/hctrl/onelac_hctrl_%.vvp) onelac/writers/clockless_delays.py
+	$(PYTHON) -m onelac.writers.clockless_delays spice build/hctrl/onelac_hctrl.json --liberty $(LIBERTY_typ) --out $@ \
 	    --corner 1:typ:'$$ROOT/build/hctrl/onelac_hctrl_typ.vvp':build/hctrl/onelac_hctrl_typ.slews \
 	    --corner 2:slow:'$$ROOT/build/hctrl/onelac_hctrl_slow.vvp':build/hctrl/onelac_hctrl_slow.slews \
 	    --corner 3:fast:'$$ROOT/build/hctrl/onelac_hctrl_fast.vvp':build/hctrl/onelac_hctrl_fast.slews
@@ -97,8 +97,8 @@ $(HMIXED): $(HCORNERS:%=build/hctrl/onelac_hctrl_%.vvp) onelac/hdelay.py
 stimulus: $(STIMULUS)
 
 # Write the ramp's source and the select steps, for running benches/ramp.sp by hand
-$(STIMULUS): onelac/stimulus.py onelac/events.py
-	$(PYTHON) -m onelac.stimulus $@
+$(STIMULUS): onelac/lib/stimulus.py onelac/lib/events.py
+	$(PYTHON) -m onelac.lib.stimulus $@
 
 layout: build/layout/onelac_window.gds
 
@@ -126,12 +126,12 @@ $(COSIM): rtl/onelac_ctrl.sv rtl/onelac_cosim.sv
 
 # Take the control logic through the stock OpenROAD flow into build/flow
 flow:
-	env -u SIGNOFF_DIR $(PYTHON) -m onelac.flow
+	env -u SIGNOFF_DIR $(PYTHON) -m onelac.posts.clocked_flow
 
 # Run the full-scale sine at the typical corner and write the event table and a plot
 demo: all
 	signoff sim signoff/onelac.toml sine_full --corner tt
-	$(PYTHON) -m onelac.demo build/signoff/onelac.sim.sine_full/spec/sine_full/tt/sine_full.raw \
+	$(PYTHON) -m onelac.records.demo build/signoff/onelac.sim.sine_full/spec/sine_full/tt/sine_full.raw \
 	    --start 10.5e-6 --level 15 --out build/demo
 
 # Threshold mismatch sweep, outside CI: 64 samples at tt, 16 at each extreme
@@ -139,7 +139,7 @@ mismatch: all
 	signoff sim signoff/onelac.toml ramp --corner tt --samples 64 --out build/mismatch/tt
 	signoff sim signoff/onelac.toml ramp --corner slow_cold --samples 16 --out build/mismatch/slow_cold
 	signoff sim signoff/onelac.toml ramp --corner fast_hot --samples 16 --out build/mismatch/fast_hot
-	$(PYTHON) -m onelac.sweep mismatch build/mismatch/tt build/mismatch/slow_cold build/mismatch/fast_hot \
+	$(PYTHON) -m onelac.records.sweep mismatch build/mismatch/tt build/mismatch/slow_cold build/mismatch/fast_hot \
 	    --out results/mismatch.md --levels results/mismatch_thresholds.csv
 
 # Each block's shortest testbench and sine_half at the crossings of the corner ranges, outside CI
@@ -147,47 +147,73 @@ CROSSINGS := slow_cold_fast_rc,fast_hot_low_supply,fast_hot_slow_rc
 crossings: all
 	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
-	$(PYTHON) -m onelac.sweep crossings build/crossings --out results/crossings.md
+	$(PYTHON) -m onelac.records.sweep crossings build/crossings --out results/crossings.md
 
-# The whole clockless macro at every corner, outside CI
-clockless: all clockless-levels
-	signoff sim sweeps/clockless.toml clockless_sine_half clockless_wake clockless_park clockless_latency_cells \
-	    clockless_slowhost -j 2 --out build/clockless
-	$(PYTHON) -m onelac.sweep clockless build/clockless --out results/clockless.md
+# Every whole-circuit row of the clockless variant at the mixed level, at every
+# corner it names, outside CI because they do not fit its budget (README).
+# signoff sim voids every co-simulated run (signoff/pending says why), so its
+# status is not checked; onelac/records/clockless_levels.py runs each post on the run folders,
+# judges every row and fails on a row that is missed or has no run.
+MIXED_BENCHES := clockless_sine_half clockless_wake clockless_park clockless_slowhost clockless_latency \
+    clockless_ripple clockless_powerdown clockless_power
+MIXED_RUNS := build/clockless_mixed
+SWEEP_JOBS ?= $(shell n=$$(nproc); j=$$(( n / 2 )); echo $$(( j > 0 ? j : 1 )))
+clockless-sweep: all
+	rm -rf $(MIXED_RUNS)
+	-signoff sim sweeps/clockless_mixed.toml $(MIXED_BENCHES) -j $(SWEEP_JOBS) --out $(MIXED_RUNS)
+	$(PYTHON) -m onelac.records.clockless_levels sweep --runs $(MIXED_RUNS) --benches $(MIXED_BENCHES) --out results/clockless_mixed.md
 
-# The clockless control at the mixed level, outside CI: the latency ramp at the
-# three corners and the control alone, transistor cells against the annotated
-# netlist, at each Liberty's own process, supply and temperature, two runs at a
-# time. signoff sim voids every co-simulated run (signoff/pending says why), so
-# its status is not checked; onelac/levels.py runs each post on the run folders
-# and fails on a run without figures.
-LEVEL_RUNS := build/clockless_levels
-clockless-levels: all
-	rm -rf $(LEVEL_RUNS)
-	-signoff sim sweeps/clockless_mixed.toml clockless_latency --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
-	    --out $(LEVEL_RUNS)/mixed
-	-signoff sim signoff/hctrl.toml control --corner typ,slow,fast --samples 0 -j 2 --out $(LEVEL_RUNS)/control
-	$(PYTHON) -m onelac.levels --mixed $(LEVEL_RUNS)/mixed --control $(LEVEL_RUNS)/control \
-	    --out results/clockless_levels.md
+# The short mixed-level check that the planted timing fault of signoff/clockless.toml
+# must fail: the latency ramp at tt, judged by its rows at that point
+CHECK_RUNS := build/clockless_check
+clockless-check: all
+	rm -rf $(CHECK_RUNS)
+	-signoff sim sweeps/clockless_mixed.toml clockless_latency --corner tt --samples 0 --at t_quiet=0 \
+	    --out $(CHECK_RUNS)
+	$(PYTHON) -m onelac.posts.standin sweeps/clockless_mixed.toml clockless_latency --runs $(CHECK_RUNS) \
+	    --corner tt --at t_quiet=0
+
+# The whole clockless macro with the control as kit transistor cells, outside
+# CI, each run beside the mixed-level run of the same stimulus, two runs at a
+# time: the latency ramp and the wake at the three corners, the slow host and
+# the quiet park at tt; then the control alone, transistor cells against the
+# annotated netlist, at each Liberty's own process, supply and temperature.
+# The transistor runs take many CPU-hours (README).
+CLOCKLESS_RUNS := build/clockless
+clockless: all
+	rm -rf $(CLOCKLESS_RUNS)
+	-signoff sim sweeps/clockless.toml clockless_latency_cells clockless_wake_cells clockless_slowhost_cells \
+	    clockless_quiet_cells -j 2 --out $(CLOCKLESS_RUNS)/cells
+	-signoff sim sweeps/clockless_mixed.toml clockless_latency --corner tt,slow_cold,fast_hot --samples 0 \
+	    --at t_quiet=0,21e-6 -j 2 --out $(CLOCKLESS_RUNS)/mixed_latency
+	-signoff sim sweeps/clockless_mixed.toml clockless_wake --corner tt,slow_cold,fast_hot --samples 0 -j 2 \
+	    --out $(CLOCKLESS_RUNS)/mixed_wake
+	-signoff sim sweeps/clockless_mixed.toml clockless_slowhost --corner tt --samples 0 \
+	    --out $(CLOCKLESS_RUNS)/mixed_slowhost
+	-signoff sim signoff/hctrl.toml control --corner typ,slow,fast --samples 0 -j 2 --out $(CLOCKLESS_RUNS)/control
+	$(PYTHON) -m onelac.records.clockless_levels compare --cells $(CLOCKLESS_RUNS)/cells --mixed $(CLOCKLESS_RUNS)/mixed_latency \
+	    --mixed $(CLOCKLESS_RUNS)/mixed_wake --mixed $(CLOCKLESS_RUNS)/mixed_slowhost \
+	    --control $(CLOCKLESS_RUNS)/control \
+	    --liberty $(LIBERTY_slow) --liberty $(LIBERTY_fast) --out results/clockless.md
 
 # Datasheet plots: threshold error from the mismatch table, and the model's
 # spectrum from the tt parameters of the last signoff run
 MODEL_PARAMETERS ?= build/signoff/onelac/spec/model/tt/model_parameters.json
 plots:
-	$(PYTHON) -m onelac.plots thresholds results/mismatch_thresholds.csv --out doc/threshold_error.png
-	$(PYTHON) -m onelac.plots spectrum $(MODEL_PARAMETERS) --out doc/model_spectrum.png
+	$(PYTHON) -m onelac.records.plots thresholds results/mismatch_thresholds.csv --out doc/threshold_error.png
+	$(PYTHON) -m onelac.records.plots spectrum $(MODEL_PARAMETERS) --out doc/model_spectrum.png
 
 # Datasheet measurements, outside CI, two runs at a time
 NOISE_RUNS := signoff sim sweeps/datasheet.toml noise --corner tt,slow_cold,fast_hot --samples 0 -j 2
 noise: all
 	$(NOISE_RUNS) --out build/noise
-	$(PYTHON) -m onelac.datasheet noise build/noise --command "$(NOISE_RUNS)" --out results/noise.md
+	$(PYTHON) -m onelac.records.datasheet noise build/noise --command "$(NOISE_RUNS)" --out results/noise.md
 
 KICKBACK_RUNS := signoff sim sweeps/datasheet.toml sine_half --corner tt,slow_cold,fast_hot --samples 0 \
     --at polarity=1,-1 -j 2
 kickback: all
 	$(KICKBACK_RUNS) --out build/kickback
-	$(PYTHON) -m onelac.datasheet kickback build/kickback --command "$(KICKBACK_RUNS)" --out results/kickback.md
+	$(PYTHON) -m onelac.records.datasheet kickback build/kickback --command "$(KICKBACK_RUNS)" --out results/kickback.md
 
 # Sweep the source resistance, then refine twice between the last pass and the
 # first failure of each corner and half. signoff sim exits non-zero when a run
@@ -207,13 +233,13 @@ $(SOURCE_COARSE): benches/sine_half.sp benches/rig.inc spice/onelac_analog.spice
 source: all $(SOURCE_COARSE)
 	rm -rf build/source/round*
 	for round in 1 2; do \
-	    $(PYTHON) -m onelac.datasheet refine build/source --points 2 --out build/source/round$$round.txt || exit 1; \
+	    $(PYTHON) -m onelac.records.datasheet refine build/source --points 2 --out build/source/round$$round.txt || exit 1; \
 	    while read corner polarity values; do \
 	        signoff sim sweeps/datasheet.toml sine_half --corner $$corner --samples 0 -j 2 --at polarity=$$polarity \
 	            --at rsource=$$values --out build/source/round$${round}_$${corner}_$$polarity || true; \
 	    done < build/source/round$$round.txt; \
 	done
-	$(PYTHON) -m onelac.datasheet source build/source --command "$(SOURCE_RUNS)" --out results/source_impedance.md
+	$(PYTHON) -m onelac.records.datasheet source build/source --command "$(SOURCE_RUNS)" --out results/source_impedance.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -246,7 +272,7 @@ signoff: all
 	    test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	echo "Mixed-level rows judged from the runs above (signoff voids each run, see signoff/pending)"; \
-	$(PYTHON) -m onelac.standin $(SIDE_CONFIG) control --runs build/signoff/hctrl || status=1; \
+	$(PYTHON) -m onelac.posts.standin $(SIDE_CONFIG) control --runs build/signoff/hctrl || status=1; \
 	echo "Open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending | grep -v '^$$'; \
 	exit $$status

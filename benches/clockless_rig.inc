@@ -2,7 +2,7 @@
 * The bench around the clockless macro: references, reset, power-down and the host.
 * A bench that includes it gives vdda (source vvdda), the input node vin and the stimulus.
 .include "$ROOT/spice/onelac_clockless_mixed.spice"
-.param t_release=0.5u pd_after=0 t_assert=1 t_ack=50n
+.param t_release=0.5u pd_after=0 t_assert=1 t_resume=2 t_ack=50n
 
 * The control is the annotated netlist in Icarus (mixed level) unless the
 * configuration sets cells = 1, which runs it as the kit's transistor cells.
@@ -16,6 +16,11 @@
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .endif
 .csparam step_max={cells == 1 ? 1e-9 : 1e-8}
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The mixed
+* level sets it to 20, as the clocked macro's whole-circuit benches do: the
+* latency ramp at tt gave 154.12 ns and a 245.09 ns loop cycle against 154.18
+* and 244.83 ns at 1, in 0.47 of the CPU time. The transistor control keeps 1.
+.csparam xspice_trtol={cells == 1 ? 1 : 20}
 
 * references through 200 Ohm each, logic supply
 vrh rh 0 0.5
@@ -24,10 +29,11 @@ vrl rl 0 0.1
 rrl rl vrefl 200
 vvddd vddd 0 {vddd}
 
-* reset, then power-down released at t_release and asserted again at t_assert
+* reset, then power-down released at t_release, asserted again at t_assert and
+* released again at t_resume
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddd})
 vpd pd_req 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 1n} {pd_after} {t_assert} {pd_after}
-+ {t_assert + 1n} {vddd})
++ {t_assert + 1n} {vddd} {t_resume} {vddd} {t_resume + 1n} {pd_after})
 
 * host: acknowledge t_ack after each request rises, through an RC of 1 pF
 * between kit buffers, so that the acknowledge has the edges of a cell. The RC
@@ -67,4 +73,5 @@ xdut vin vrefh vrefl rst_n pd_req ev_ack ev_req ev_up ev_level0 ev_level1 ev_lev
 + v(ev_level3) v(ev_level4) v(xdut.sel_hi0) v(xdut.sel_hi1) v(xdut.sel_hi2) v(xdut.sel_hi3) v(xdut.sel_hi4)
 + v(xdut.start) v(xdut.done) v(xdut.inc) v(xdut.dec) v(xdut.en_up) v(xdut.en_dn) v(xdut.up) v(xdut.dn)
 + v(xdut.offer) v(xdut.grant_offer) v(xdut.release_req) v(xdut.grant_release) v(xdut.wake_start) v(xdut.wake_done)
-+ v(xdut.watch) v(xdut.grant_watch) v(xdut.grant_step) v(xdut.step) i(vvddd)
++ v(xdut.watch) v(xdut.grant_watch) v(xdut.grant_step) v(xdut.step) v(xdut.pd_ana) v(xdut.sel_lo0) v(xdut.sel_lo1)
++ v(xdut.sel_lo2) v(xdut.sel_lo3) v(xdut.sel_lo4) i(vvddd) i(vvdda) i(vrh) i(vrl) v(vdda)

@@ -19,6 +19,8 @@ set filetype=binary
 * the step and tolerances of the control's level come from the rig; the
 * shunt keeps the floating nodes of off stacks defined
 option rshunt=1e10
+set xtrtol=$&xspice_trtol
 tran 1n 19.5u 0 $&step_max
 write clockless_slowhost.raw
+rusage time
 .endc

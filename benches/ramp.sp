@@ -41,7 +41,7 @@ xdut vin vrefh vrefl pd_core shi0 shi1 shi2 shi3 shi4 slo0 slo1 slo2 slo3 slo4 u
 
 * Relax the truncation-error tolerance from 7 to 20 for steps of up to 100 ns,
 * which gave the 62 thresholds of a 10 ns run within 0.14 mV. Such a run can
-* still stop with "timestep too small" at a comparator edge; onelac.rampbench
+* still stop with "timestep too small" at a comparator edge; onelac.posts.clocked_ramp
 * then resumes it with shorter steps.
 .options trtol=20
 

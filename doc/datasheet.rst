@@ -380,7 +380,7 @@ ngspice has no transient noise, so the chance of a false event is an estimate. T
 The event model
 ---------------
 
-onelac/model.py predicts the events of the macro from its source waveform. You use it for records too long for transistor simulation, such as long spectra, and to see what a slower or faster input does. It holds:
+onelac/lib/model.py predicts the events of the macro from its source waveform. You use it for records too long for transistor simulation, such as long spectra, and to see what a slower or faster input does. It holds:
 
 - the 33 tap voltages, from a DC run of the string and both trees,
 - each comparator's static threshold against its tap at the bottom, middle and top of the range, interpolated between them,
@@ -406,7 +406,7 @@ To run it on your own waveform:
 
 simulate releases reset at 0.2 us and power-down at 0.5 us, as the testbenches do, so the first 6 us are the wake-up. Park the input mid-step until the stimulus starts, as the testbenches do, or the search and the first step can differ from a slow real input by one level. A reset pulse between two clock edges is not modelled, because the model samples rst_n at the edges.
 
-The model testbench (`python3 -m onelac.modelbench`, the model testbench of sign-off) makes its own block runs at each corner: benches/taps.sp for the taps and the trees, and benches/model_window.sp for the window core (extracted) fed by the bias generator, with DC sweeps for the static thresholds and four ramps for the delays. It fits the model, runs the whole circuit on the 50 us two-tone input (0.29375 V plus 100 mV at 7 kHz and 90 mV at 11 kHz, from 10 us after the release), runs the model on the same input, and aligns the two event lists in order by level and direction.
+The model testbench (`python3 -m onelac.posts.clocked_model`, the model testbench of sign-off) makes its own block runs at each corner: benches/taps.sp for the taps and the trees, and benches/model_window.sp for the window core (extracted) fed by the bias generator, with DC sweeps for the static thresholds and four ramps for the delays. It fits the model, runs the whole circuit on the 50 us two-tone input (0.29375 V plus 100 mV at 7 kHz and 90 mV at 11 kHz, from 10 us after the release), runs the model on the same input, and aligns the two event lists in order by level and direction.
 
 .. list-table:: Model parameters and agreement, CI run
    :header-rows: 1
@@ -472,7 +472,7 @@ The plot is the spectrum of the reconstructed sine at tt (`make plots`, from the
 Control logic implementation
 ----------------------------
 
-The control logic is taken through the PDK's stock OpenROAD flow for sg13g2_stdcell at 8 MHz by `python3 -m onelac.flow` (the flow testbench in sign-off, or `make flow`). The flow repairs timing at the slow and fast Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The SDC treats rst_n, pd, up and dn as asynchronous: the paths into their first synchroniser stage are bounded at 5 ns and their hold checks are cut.
+The control logic is taken through the PDK's stock OpenROAD flow for sg13g2_stdcell at 8 MHz by `python3 -m onelac.posts.clocked_flow` (the flow testbench in sign-off, or `make flow`). The flow repairs timing at the slow and fast Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The SDC treats rst_n, pd, up and dn as asynchronous: the paths into their first synchroniser stage are bounded at 5 ns and their hold checks are cut.
 
 .. list-table::
    :header-rows: 1

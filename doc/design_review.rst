@@ -196,7 +196,7 @@ Review of the second phase plan
      - The lost-event flag was not bundled with an event, so a gap could pass unflagged.
      - serious
      - A sticky flag is set by every offer that finds the register full and is loaded into ev_lost with the next delivered event.
-     - clockless_slowhost in sweeps/clockless.toml, outside CI: a host that acknowledges 2 us late on the rising quarter period of the 20 kHz sine, every gap checked against ev_lost by onelac/clockless.py; results/clockless.md lists the runs made
+     - clockless_slowhost in sweeps/clockless.toml, outside CI: a host that acknowledges 2 us late on the rising quarter period of the 20 kHz sine, every gap checked against ev_lost by onelac/posts/clockless.py; results/clockless.md lists the runs made
    * - 22
      - The quiet-current limit was below the cells' leakage.
      - moderate
@@ -223,7 +223,7 @@ Review of the clockless work
    * - 24
      - The clockless whole circuit cannot be verified in CI as simulated: with the control as 1300 kit-cell transistors the 7.5 us latency ramp costs 16 to 18 CPU-minutes, and the rows at every corner some 25 CPU-hours.
      - serious
-     - The mixed level: the control as its synthesised netlist in Icarus with the delays of the corner's Liberty (onelac/hdelay.py, spice/onelac_clockless_mixed.spice), everything else transistors, each input of the control loaded with its cells' Liberty pin capacitance. The latency ramp costs about 40 CPU-seconds per simulated microsecond at each corner, against 146 at the transistor level.
+     - The mixed level: the control as its synthesised netlist in Icarus with the delays of the corner's Liberty (onelac/writers/clockless_delays.py, spice/onelac_clockless_mixed.spice), everything else transistors, each input of the control loaded with its cells' Liberty pin capacitance. The latency ramp costs about 40 CPU-seconds per simulated microsecond at each corner, against 146 at the transistor level.
      - the latency ramp and its rows at the three corners at the mixed level (sweeps/clockless_mixed.toml, make clockless-levels, results/clockless_levels.md), beside the transistor runs of results/clockless.md; the control alone against its transistor cells (finding 30). Placing the whole-circuit rows at the mixed level into CI: next issue.
    * - 25
      - The quiet-current limit had no bound at fast_hot, as the kit's only fast Liberty is characterised at -40 C.
@@ -253,7 +253,7 @@ Review of the clockless work
    * - 30
      - The transistor cross-check could not fail on the control: the control is a few ns of intervals of hundreds, inside the tolerances.
      - serious
-     - The control alone, as the kit's transistor cells and as the annotated netlist, at each Liberty's own process, supply and temperature, with its intervals compared edge by edge within 10% (benches/control.sp, onelac/hcompare.py).
+     - The control alone, as the kit's transistor cells and as the annotated netlist, at each Liberty's own process, supply and temperature, with its intervals compared edge by edge within 10% (benches/control.sp, onelac/posts/clockless_control.py).
      - control_interval_error at typ in CI (signoff/hctrl.toml); make clockless-levels at typ, slow and fast (results/clockless_levels.md)
    * - 31
      - The mixed-level rows do not fit CI as listed.

@@ -46,7 +46,7 @@ With the logic left out, the ramp first ran with a 50 ns maximum step and stoppe
 
 Cause: not established. The run stops in the step after one in which a comparator output and the kit buffer behind it switch completely. Replacing the string or the trees with ideal parts moved or removed the stop in single runs, so no one device was found.
 
-Fix: onelac/rampbench.py runs the ramp with steps of up to 100 ns and trtol 20, and when a run stops short it resumes the ramp, parked mid-step before the first threshold that the run did not complete, with the next shorter step (70, 50, 35, 25 and finally 10 ns with the default trtol). The thresholds of three samples lay within 0.14 mV of a run with a 10 ns step throughout.
+Fix: onelac/posts/clocked_ramp.py runs the ramp with steps of up to 100 ns and trtol 20, and when a run stops short it resumes the ramp, parked mid-step before the first threshold that the run did not complete, with the next shorter step (70, 50, 35, 25 and finally 10 ns with the default trtol). The thresholds of three samples lay within 0.14 mV of a run with a 10 ns step throughout.
 
 Co-simulated testbenches twice as slow as the circuit needs
 -----------------------------------------------------------
@@ -109,7 +109,7 @@ The SNDR figure of the model fell from 56 to 52 dB at fast_hot, and by less else
 
 Cause: the reconstruction placed each event at the tap voltage that the block run had measured, which a host cannot know. The tap errors of up to 0.9 mV at fast_hot were then missing from the error.
 
-Fix: onelac/model.py reconstructs on the nominal levels T(j) = 0.1 V + j x 12.5 mV, so that tap errors and comparator offsets both count.
+Fix: onelac/lib/model.py reconstructs on the nominal levels T(j) = 0.1 V + j x 12.5 mV, so that tap errors and comparator offsets both count.
 
 A comparator slower than the blanking steps twice
 -------------------------------------------------
@@ -222,7 +222,7 @@ Fix: the whole-circuit clockless testbenches run with a 1 ns maximum step, relto
 Ramp sample stopped before its first threshold
 ----------------------------------------------
 
-With the reference capacitors, ramp samples 7 and 11 stopped before their first threshold (0.066 and 11.11 us), and onelac/rampbench.py failed the testbench with "select bits never go high".
+With the reference capacitors, ramp samples 7 and 11 stopped before their first threshold (0.066 and 11.11 us), and onelac/posts/clocked_ramp.py failed the testbench with "select bits never go high".
 
 Cause: the resume path expected at least one completed threshold to resume from.
 
@@ -253,7 +253,7 @@ The first signoff run of the mixed-level latency ramp at tt gave no figures: sig
 
 Cause: ngspice calls d_cosim after each Newton solution and before its truncation check, so Icarus has already run to a time point that ngspice then rejects; the shim cannot go back, and it prints the line whenever ngspice steps back by more than one Icarus tick. The steps back were 1.1 to 151 ps. Tolerances and step limits changed their number, but none of the settings tried removed them.
 
-Fix: none in the design. The post of every co-simulated bench reads those lines and counts each edge into the control that falls inside a step back, where Icarus takes it late (late_inputs, a row of its own, 0 in every run so far). The rows of those benches stand in signoff/pending with a reason that starts with 'tool:', and make signoff judges them with onelac/standin.py, which runs each bench's post on the same run folders.
+Fix: none in the design. The post of every co-simulated bench reads those lines and counts each edge into the control that falls inside a step back, where Icarus takes it late (late_inputs, a row of its own, 0 in every run so far). The rows of those benches stand in signoff/pending with a reason that starts with 'tool:', and make signoff judges them with onelac/posts/standin.py, which runs each bench's post on the same run folders.
 
 Both grants of the offer mutex high at once
 -------------------------------------------

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from onelac import arbitration
+from onelac.posts import clockless_arbitration as arbitration
 
 KIT_CELLS = arbitration.STDCELL / "spice" / "sg13g2_stdcell.spice"
 SUPPLY = 1.2

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from onelac import datasheet
+from onelac.records import datasheet
 from test_raw import write_raw
 
 VDDD = 1.2
@@ -101,7 +101,7 @@ def test_kickback_table(tmp_path):
     out = tmp_path / "kickback.md"
     assert datasheet.main(["kickback", str(tmp_path), "--command", "signoff sim x", "--out", str(out)]) == 0
     text = out.read_text()
-    assert "onelac/datasheet.py" in text and "`signoff sim x`" in text
+    assert "onelac/records/datasheet.py" in text and "`signoff sim x`" in text
     cells = text.splitlines()[-1].strip("| ").split(" | ")
     assert cells[:7] == ["tt", "lower", "2", "-10.0", "15 to 16", "+0.0", "15 to 16"]
     assert float(cells[7]) == pytest.approx(15.0, abs=0.5)

@@ -10,9 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from onelac import events as ev
-from onelac import stimulus, thresholds
-from onelac.events import Crossing, Event, threshold
+from onelac.lib import events as ev
+from onelac.lib import stimulus
+from onelac.lib import thresholds
+from onelac.lib.events import Crossing, Event, threshold
 from test_raw import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,7 +77,7 @@ def logic_nodes(t, events, vddd, armed=None, loaded=0, hold=None):
 
 def post(*args):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "onelac.post", *map(str, args)], cwd=ROOT, env=env,
+    run = subprocess.run([sys.executable, "-m", "onelac.posts.clocked", *map(str, args)], cwd=ROOT, env=env,
                          capture_output=True, text=True, timeout=120)
     figures = {}
     for line in run.stdout.splitlines():
@@ -527,7 +528,7 @@ def test_ramp_deck_resumed(index):
 
 
 def test_ramp_bench_deck(monkeypatch, tmp_path):
-    from onelac import rampbench
+    from onelac.posts import clocked_ramp as rampbench
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
@@ -542,7 +543,7 @@ def test_ramp_bench_deck(monkeypatch, tmp_path):
 
 
 def test_ramp_bench_needs_signoff(monkeypatch, capsys):
-    from onelac import rampbench
+    from onelac.posts import clocked_ramp as rampbench
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert rampbench.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err

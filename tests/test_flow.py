@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from onelac import flow
+from onelac.posts import clocked_flow as flow
 
 CASES = Path(__file__).parent / "cases" / "flow"
 

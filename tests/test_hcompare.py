@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from onelac import hcompare
+from onelac.posts import clockless_control as hcompare
 
 SUPPLY = 1.2
 EDGE = 20e-12

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from onelac import hdelay
+from onelac.writers import clockless_delays as hdelay
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "hdelay"
@@ -269,3 +269,19 @@ def test_input_pin_without_capacitance_fails():
     text = 'library (x) { cell (c) { pin (A) { direction : "input"; } pin (Y) { direction : "output"; function : "A"; } } }'
     with pytest.raises(hdelay.NetlistError, match="no capacitance"):
         hdelay.liberty_cells(text, ["c"])
+
+
+def test_leakage_sums_every_instance():
+    design = {"modules": {"top": {"cells": {"a": {"type": "c"}, "b": {"type": "c"}, "s": {"type": "$scopeinfo"}}}}}
+    text = ('library (x) { leakage_power_unit : "1nW"; nom_voltage : 1.2; '
+            'cell (c) { area : 1; cell_leakage_power : 3.0; pin (Y) { direction : "output"; } } }')
+    power, current = hdelay.leakage(design, "top", text)
+    assert power == pytest.approx(6e-9)
+    assert current == pytest.approx(5e-9)
+
+
+def test_leakage_without_a_figure_fails():
+    design = {"modules": {"top": {"cells": {"a": {"type": "c"}}}}}
+    text = 'library (x) { leakage_power_unit : "1nW"; nom_voltage : 1.2; cell (c) { area : 1; } }'
+    with pytest.raises(hdelay.NetlistError, match="no cell_leakage_power"):
+        hdelay.leakage(design, "top", text)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from onelac import hnetlist
+from onelac.writers import clockless_netlist as hnetlist
 
 CASES = Path(__file__).parent / "cases" / "hnetlist"
 

@@ -4,8 +4,10 @@ import filecmp
 
 import pytest
 
-from onelac import logicbench, logiccases
-from onelac.logicbench import BenchError
+from onelac.posts import clocked_logic as logicbench
+
+from onelac.writers import clocked_logic_cases as logiccases
+from onelac.posts.clocked_logic import BenchError
 
 CASES = logicbench.CASES
 

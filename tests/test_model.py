@@ -6,7 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from onelac import model, modelbench
+from onelac.lib import model
+
+from onelac.posts import clocked_model as modelbench
 
 START = 10.5e-6
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from onelac import raw
+from onelac.lib import raw
 
 CASES = Path(__file__).parent / "cases"
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from onelac import sweep
+from onelac.records import sweep
 
 
 def mismatch_folder(root, corner, figures, failed=()):
@@ -21,9 +21,9 @@ def mismatch_folder(root, corner, figures, failed=()):
         run.mkdir()
         if name.endswith("9"):
             run.joinpath("command.log").write_text("ramp0: ramp from 0.000 us, 100n steps\n"
-                                                   "onelac.rampbench: error: the ramp stopped short 6 times\n")
+                                                   "onelac.posts.clocked_ramp: error: the ramp stopped short 6 times\n")
         else:
-            run.joinpath("post.log").write_text("reading ramp.raw\nonelac.post ramp: error: no rising edge of up for level 7\n")
+            run.joinpath("post.log").write_text("reading ramp.raw\nonelac.posts.clocked ramp: error: no rising edge of up for level 7\n")
     (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -35,8 +35,8 @@ def test_mismatch_table(tmp_path, figures):
     assert sweep.main(["mismatch", str(folder), "--out", str(out), "--levels", str(levels)]) == 0
     text = out.read_text()
     assert f"| tt | 5 | 2 | 3.000 | 2.000 | {np.std([1, 2, 3], ddof=1):.3f} | 6.25 | 0 |" in text
-    assert "tt_sample_8: onelac.post ramp: error: no rising edge of up for level 7" in text
-    assert "tt_sample_9: onelac.rampbench: error: the ramp stopped short 6 times" in text
+    assert "tt_sample_8: onelac.posts.clocked ramp: error: no rising edge of up for level 7" in text
+    assert "tt_sample_9: onelac.posts.clocked_ramp: error: the ramp stopped short 6 times" in text
     table = levels.read_text().splitlines()
     assert table[1] == "tt,1,up,3,2.0000,1.0000,3.0000"
     assert table[2] == "tt,0,down,3,-1.0000,0.5000,-1.5000"

@@ -6,10 +6,12 @@ import re
 import sys
 from pathlib import Path
 
-from .hnetlist import NetlistError, bit_names
+from onelac.writers.clockless_netlist import NetlistError, bit_names
 
 MONITOR = "onelac_timing_check"
 COSIM = "onelac_hctrl_cosim"
+# the value-change dump of the control's nets, in the run's folder
+VCD = "onelac_hctrl.vcd"
 
 
 # Liberty
@@ -513,7 +515,7 @@ def write(design, liberty, delays, top, corner, loops=None, slews=None):
         raise NetlistError(f"no bridge copy for {sorted(set(port_bits.values()) - set(early))}")
 
     text = [f"// {top} with the kit's Liberty delays at the {corner} corner",
-            "// Written by onelac.hdelay from the Yosys netlist and OpenSTA's SDF; do not edit.",
+            "// Written by onelac.writers.clockless_delays from the Yosys netlist and OpenSTA's SDF; do not edit.",
             "`timescale 1ns/1ps", "",
             f"module {top} ({', '.join(port for port, _ in inputs + outputs)});"]
     text += declarations
@@ -550,6 +552,12 @@ def cosim_wrapper(top, inputs, outputs, early=None):
     lines.append(f"  {top} control ({connections});")
     lines.append(f"  wire timing_fault = control.timing_fault;")
     lines.append(f"  assign out = {{{', '.join(outs)}}};")
+    # every net of the control, for the count of edges on any control node
+    # while the input is parked (onelac/quiet.py reads it)
+    lines.append("  initial begin")
+    lines.append(f'    $dumpfile("{VCD}");')
+    lines.append("    $dumpvars(1, control);")
+    lines.append("  end")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -640,8 +648,31 @@ def mixed_subcircuit(design, top, corners, supply, ground, loads=None):
     return "\n".join(lines) + "\n"
 
 
+def leakage(design, top, liberty):
+    """The Liberty's leakage of every cell of the netlist: (sum in W, its current at the Liberty's voltage in A)."""
+    unit = re.search(r"leakage_power_unit\s*:\s*\"1(pW|nW|uW|mW)\"", liberty)
+    voltage = re.search(r"nom_voltage\s*:\s*([0-9.eE+-]+)\s*;", liberty)
+    if not unit or not voltage:
+        raise NetlistError("the Liberty file gives no leakage_power_unit or nom_voltage")
+    scale = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3}[unit[1]]
+    module = design["modules"][top]
+    types = [cell["type"] for cell in module["cells"].values() if cell["type"] != "$scopeinfo"]
+    power = {}
+    for name in set(types):
+        match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", liberty)
+        if not match:
+            raise NetlistError(f"the Liberty file has no cell {name}")
+        body, _ = _group(liberty, match.end() - 1)
+        value = _attribute(body, "cell_leakage_power")
+        if value is None:
+            raise NetlistError(f"{name}: no cell_leakage_power")
+        power[name] = float(value) * scale
+    total = sum(power[name] for name in types)
+    return total, total / float(voltage[1])
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.hdelay", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.writers.clockless_delays", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     verilog = commands.add_parser("verilog", help="the annotated netlist at one corner")
     verilog.add_argument("design", help="Yosys JSON netlist")
@@ -660,10 +691,19 @@ def main(argv=None):
     spice.add_argument("--supply", default="vddd")
     spice.add_argument("--ground", default="vssa")
     spice.add_argument("--out", required=True)
+    leak = commands.add_parser("leakage", help="the Liberty leakage of the netlist's cells, summed")
+    leak.add_argument("design", help="Yosys JSON netlist")
+    leak.add_argument("--liberty", action="append", required=True)
+    leak.add_argument("--top", default="onelac_hctrl")
     args = parser.parse_args(argv)
 
     try:
         design = json.loads(Path(args.design).read_text())
+        if args.command == "leakage":
+            for path in args.liberty:
+                power, current = leakage(design, args.top, Path(path).read_text())
+                print(f"{Path(path).name}: {power * 1e9:.3f} nW, {current * 1e9:.3f} nA")
+            return 0
         if args.command == "verilog":
             text = write(design, Path(args.liberty).read_text(), sdf_cells(Path(args.sdf).read_text()),
                          args.top, args.corner, read_loops(Path(args.loops).read_text()),
@@ -677,7 +717,7 @@ def main(argv=None):
                 corners.append((int(number), name, vvp, read_slews(Path(slews).read_text())))
             loads = input_loads(design, args.top, Path(args.liberty).read_text())
             text = (f"* {args.top} in Icarus with the Liberty delays of each corner\n"
-                    "* Written by onelac.hdelay; do not edit.\n" + mixed_subcircuit(design, args.top, corners,
+                    "* Written by onelac.writers.clockless_delays; do not edit.\n" + mixed_subcircuit(design, args.top, corners,
                                                                                  args.supply, args.ground, loads))
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"hdelay: {error}", file=sys.stderr)

@@ -5,9 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, ngspice, raw
-from .events import EVENT_NODES, decode_events, match
-from .post import figure, progress
+from onelac.lib import model
+
+from onelac.lib import ngspice
+
+from onelac.lib import raw
+from onelac.lib.events import EVENT_NODES, decode_events, match
+from onelac.lib.report import figure, progress
 
 BENCHES = ngspice.ROOT / "benches"
 RELEASE = 0.5e-6
@@ -121,7 +125,7 @@ def main():
         progress(f"model: {len(transistor)} transistor events, {len(predicted)} model events, {unmatched} unmatched")
         db = sndr(params)
     except (ngspice.RunError, model.ParameterError, raw.RawError, ValueError, KeyError, OSError) as error:
-        print(f"onelac.modelbench: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clocked_model: error: {error}", file=sys.stderr)
         return 1
 
     figure("count_error", count_error)

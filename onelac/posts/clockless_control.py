@@ -14,9 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cosim, raw
-from .events import edges
-from .post import figure, progress
+from onelac.lib import cosim
+
+from onelac.lib import raw
+from onelac.lib.events import edges
+from onelac.lib.report import figure, progress
 
 SELECTS = [f"sel_{side}{bit}" for side in ("hi", "lo") for bit in range(5)]
 LEVELS = [f"ev_level{bit}" for bit in range(5)]

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .events import LSB, MIN_HIGH, T0, TOP, edges, require, threshold
+from onelac.lib.events import LSB, MIN_HIGH, T0, TOP, edges, require, threshold
 
 UPPER_BITS = [f"sel_hi{bit}" for bit in range(5)]
 LOWER_BITS = [f"sel_lo{bit}" for bit in range(5)]

@@ -6,19 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw
-from .events import (EVENT_NODES, SELECT_BITS, TOP, align, armed_level, decode_events,
-                     ideal_crossings, legal_state, worst)
-from .thresholds import RAMP_NODES, ramp_thresholds, write_table
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-def progress(text):
-    # figures are the only lines with an equals sign
-    print(text.replace("=", ":"))
+from onelac.lib import raw
+from onelac.lib.events import (EVENT_NODES, SELECT_BITS, TOP, align, armed_level, decode_events,
+                               ideal_crossings, legal_state, worst)
+from onelac.lib.report import figure, progress
+from onelac.lib.thresholds import RAMP_NODES, ramp_thresholds, write_table
 
 
 def load(path, names):
@@ -93,7 +85,7 @@ def run_ramp(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.post",
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.posts.clocked",
                                      description="Print a bench's figures from its raw file.")
     kinds = parser.add_subparsers(dest="kind", required=True)
     command = kinds.add_parser("events")
@@ -118,7 +110,7 @@ def main(argv=None):
     try:
         args.run(args)
     except ValueError as error:
-        print(f"onelac.post {args.kind}: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clocked {args.kind}: error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -8,9 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .post import figure, progress
+from onelac.lib.report import figure, progress
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "onelac_ctrl.sv"
 BENCH = ROOT / "tests" / "logic" / "onelac_ctrl_tb.sv"
 RESET = ROOT / "tests" / "logic" / "reset_tb.sv"
@@ -104,7 +104,7 @@ def main():
         unknown = reset_unknown(text)
         progress(f"reset test: {unknown} outputs unknown after reset")
     except BenchError as error:
-        print(f"onelac.logicbench: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clocked_logic: error: {error}", file=sys.stderr)
         return 1
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -9,11 +9,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import raw
-from .events import LSB, SELECT_BITS, bus, edges, logic_half
-from .sweep import origin, progress
+from onelac.lib import raw
+from onelac.lib.events import LSB, SELECT_BITS, bus, edges, logic_half
+from onelac.records.sweep import origin, progress
 
-SCRIPT = "onelac/datasheet.py"
+SCRIPT = "onelac/records/datasheet.py"
 NETLIST = ("The runs simulate the extracted window core (onelac_window, capacitance only) with the string, "
            "the trees, the bias and the level shifter as schematics.")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -382,7 +382,7 @@ def source(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.datasheet", description="Write a datasheet table.")
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.records.datasheet", description="Write a datasheet table.")
     kinds = parser.add_subparsers(dest="kind", required=True)
     command = kinds.add_parser("noise")
     command.add_argument("folder", help="signoff sim output folder")
@@ -408,7 +408,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (OSError, ValueError, KeyError) as error:
-        print(f"onelac.datasheet {args.kind}: error: {error}", file=sys.stderr)
+        print(f"onelac.records.datasheet {args.kind}: error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from .events import TOP, threshold
+from onelac.lib.events import TOP, threshold
 
 LOW = threshold(-1)
 HIGH = threshold(TOP + 1)
@@ -67,7 +67,7 @@ def ramp_deck(start, resume=0.0):
     source = [(0.0, park), (start, park)]
     source += [(time + shift, value) for time, value in ((peak, HIGH), (stop, LOW)) if time > resume]
     points = " ".join(f"{time:.9g} {value:.6g}" for time, value in source)
-    text = ["* Ramp and tree selects, written by python3 -m onelac.stimulus; do not edit",
+    text = ["* Ramp and tree selects, written by python3 -m onelac.lib.stimulus; do not edit",
             f"vsrc src 0 pwl({points})"]
     for bit in range(5):
         text.append(bit_source(f"vselhi{bit}", f"sel_hi{bit}", bit, register))
@@ -76,7 +76,7 @@ def ramp_deck(start, resume=0.0):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.stimulus",
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.lib.stimulus",
                                      description="Write the ramp's source and select sources.")
     parser.add_argument("out")
     parser.add_argument("--start", type=float, default=3e-6, help="ramp start, s")

@@ -4,12 +4,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import raw, stimulus
-from .ngspice import RunError, compose, environment, write_spiceinit
-from .post import figure, progress
-from .thresholds import RAMP_NODES, ramp_levels, ramp_thresholds, write_table
+from onelac.lib import raw
 
-ROOT = Path(__file__).resolve().parents[1]
+from onelac.lib import stimulus
+from onelac.lib.ngspice import RunError, compose, environment, write_spiceinit
+from onelac.lib.report import figure, progress
+from onelac.lib.thresholds import RAMP_NODES, ramp_levels, ramp_thresholds, write_table
+
+ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "ramp.sp"
 START = 3e-6
 # Each try after a stop takes a shorter step, since a run stops at the same
@@ -79,7 +81,7 @@ def main():
         write_spiceinit(folder)
         found, resumed, spurious = measure(folder)
     except (RunError, ValueError, OSError) as error:
-        print(f"onelac.rampbench: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clocked_ramp: error: {error}", file=sys.stderr)
         return 1
 
     write_table(folder / "thresholds.csv", found)

@@ -103,7 +103,7 @@ def main(argv=None):
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"hnetlist: {error}", file=sys.stderr)
         return 1
-    header = f"* {args.top} as kit cells, written by onelac.hnetlist from the Yosys netlist\n"
+    header = f"* {args.top} as kit cells, written by onelac.writers.clockless_netlist from the Yosys netlist\n"
     Path(args.out).write_text(header + text)
     print(f"hnetlist: {text.count(chr(10)) - 2} cells written to {args.out}")
     return 0

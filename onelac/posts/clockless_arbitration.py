@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw
-from .events import edges
-from .hdelay import _group as liberty_group
-from .hnetlist import NetlistError, cell_pins
-from .post import figure, progress
+from onelac.lib import raw
+from onelac.lib.events import edges
+from onelac.writers.clockless_delays import _group as liberty_group
+from onelac.writers.clockless_netlist import NetlistError, cell_pins
+from onelac.lib.report import figure, progress
 
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 GRANTS = ("grant_offer", "grant_release")
@@ -380,7 +380,7 @@ def run(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.arbitration", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.posts.clockless_arbitration", description=__doc__)
     parser.add_argument("folder", help="the run's folder, holding arbitration.raw")
     parser.add_argument("--netlist", required=True, help="the register's netlist of kit cells")
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS", ""), help="tt, ss or ff")
@@ -393,7 +393,7 @@ def main(argv=None):
             raise ValueError("no logic supply given (--supply or SIGNOFF_VDDD)")
         run(args)
     except (ValueError, OSError, NetlistError) as error:
-        print(f"onelac.arbitration: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clockless_arbitration: error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, modelbench
+from onelac.lib import model
+
+from onelac.posts import clocked_model as modelbench
 
 
 def threshold_error(table, out):
@@ -70,7 +72,7 @@ def spectrum(parameters, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.plots", description="Draw the datasheet plots.")
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.records.plots", description="Draw the datasheet plots.")
     commands = parser.add_subparsers(dest="command", required=True)
     thresholds = commands.add_parser("thresholds", help="threshold error against level over the mismatch run")
     thresholds.add_argument("table")

@@ -10,14 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 
 
 def progress(text):
     print(text, flush=True)
 
 
-def origin(command, script="onelac/sweep.py"):
+def origin(command, script="onelac/records/sweep.py"):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
@@ -162,7 +162,7 @@ def clockless(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.sweep", description="Write a sweep's table.")
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.records.sweep", description="Write a sweep's table.")
     kinds = parser.add_subparsers(dest="kind", required=True)
     command = kinds.add_parser("mismatch")
     command.add_argument("folders", nargs="+", help="signoff sim output folder of each corner")
@@ -185,7 +185,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (OSError, ValueError, KeyError) as error:
-        print(f"onelac.sweep {args.kind}: error: {error}", file=sys.stderr)
+        print(f"onelac.records.sweep {args.kind}: error: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -8,9 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .post import figure, progress
+from onelac.lib.report import figure, progress
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/onelac_ctrl.sv", "flow/config.mk", "flow/constraint.sdc", "flow/make_tracks.tcl",
            "flow/fastroute.tcl", "flow/post_cts.tcl", "flow/sta.tcl"]
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
@@ -145,7 +145,7 @@ def main():
         unrouted = unrouted_nets(folder / "timing_slow.log")
         final = metrics(Path(where["LOG_DIR"]) / "6_report.json", FINAL_METRICS)
     except (FlowError, OSError) as error:
-        print(f"onelac.flow: error: {error}", file=sys.stderr)
+        print(f"onelac.posts.clocked_flow: error: {error}", file=sys.stderr)
         return 1
 
     figure("violations", drc + antennas + unrouted)

@@ -4,12 +4,12 @@ import argparse
 import csv
 from pathlib import Path
 
-from .events import EVENT_NODES, threshold
-from .post import compare, load
+from onelac.lib.events import EVENT_NODES, threshold
+from onelac.posts.clocked import compare, load
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m onelac.demo", description="Write the event table and a plot of a run.")
+    parser = argparse.ArgumentParser(prog="python3 -m onelac.records.demo", description="Write the event table and a plot of a run.")
     parser.add_argument("raw")
     parser.add_argument("--start", type=float, required=True, help="stimulus start, s")
     parser.add_argument("--level", type=int, required=True, help="parked level")

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .events import edges
-from .post import figure, progress
+from onelac.lib.events import edges
+from onelac.lib.report import figure, progress
 
 # the Icarus shim's line when ngspice steps back behind the time it already ran to
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")

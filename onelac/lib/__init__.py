@@ -1,0 +1,1 @@
+"""The library that the model and the benches share: raw files, events, thresholds, stimuli, the model"""

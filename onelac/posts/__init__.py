@@ -1,0 +1,1 @@
+"""Bench post-processors and bench commands, by variant: clocked_* and clockless_*"""

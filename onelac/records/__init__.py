@@ -1,0 +1,1 @@
+"""Datasheet, plot and results-table scripts"""

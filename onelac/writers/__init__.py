@@ -1,0 +1,1 @@
+"""Netlist writers and test-case generators, by variant"""

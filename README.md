@@ -22,7 +22,7 @@ The converter is a tracking loop. The string gives taps T(j) = 0.1 V + j x 12.5 
 
 ## Results
 
-The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on every configuration in signoff/. In the CI run of commit 84e8e52 (2026-12-23), signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml ended in SIGNOFF PASS and signoff/hctrl.toml in SIGNOFF OPEN, its two rows voided by signoff as signoff/pending argues and met when onelac/standin.py judged them from the same runs. signoff/pending lists those two rows and parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout). Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
+The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared documents beside it, which calls `make test` and so `signoff run` on every configuration in signoff/. In the CI run of commit 84e8e52 (2026-12-23), signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml ended in SIGNOFF PASS and signoff/hctrl.toml in SIGNOFF OPEN, its two rows voided by signoff as signoff/pending argues and met when onelac/posts/standin.py judged them from the same runs. signoff/pending lists those two rows and parts not built yet (the clockless rows run outside CI or without a bench, the second channel and the rest of the layout). Every whole-circuit, window, select and model testbench simulates the extracted window core (capacitance only), with the string, the trees, the bias and the level shifter as schematics with estimated wire loads. The tree and taps testbenches are all schematic, the model rows compare the event model with those transistors, and the logic and flow rows judge the RTL and the routed standard cells. Each result is the worst over the corners (and mismatch samples) that the row runs at, and the margin is its distance to the limit. signoff's own tables label every row "schematic", but each run's cells.spice holds the extracted window core.
 
 | Row | Limit | Result | Margin | Worst at | Testbench |
 |---|---|---|---|---|---|
@@ -139,13 +139,13 @@ The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the lay
 
 ## Event model
 
-onelac/model.py predicts the macro's events from its input waveform: the tap voltages, each comparator's static threshold, its delay against the input slope and its recovery, the thresholds' shift with vdda, and a cycle model of the control logic with its synchronisers, blanking, clamps, wake sequence and 8 MHz time stamp. The model testbench (onelac/modelbench.py) fits it at each corner to its own block runs, benches/taps.sp and benches/model_window.sp, through the same netlists that sign-off simulates, then runs the whole circuit and the model on the 50 us two-tone input and compares their events. The datasheet gives its parameters at each corner and shows how to run it on your own waveform. Its tests (tests/test_model.py) include the known answer of 2(kmax - kmin) events a period for sines between several pairs of levels, which a halved LSB fails, event times that follow the comparator delay exactly, which a doubled delay fails, and rejected parameter files that are missing, cut short or garbled.
+onelac/lib/model.py predicts the macro's events from its input waveform: the tap voltages, each comparator's static threshold, its delay against the input slope and its recovery, the thresholds' shift with vdda, and a cycle model of the control logic with its synchronisers, blanking, clamps, wake sequence and 8 MHz time stamp. The model testbench (onelac/posts/clocked_model.py) fits it at each corner to its own block runs, benches/taps.sp and benches/model_window.sp, through the same netlists that sign-off simulates, then runs the whole circuit and the model on the 50 us two-tone input and compares their events. The datasheet gives its parameters at each corner and shows how to run it on your own waveform. Its tests (tests/test_model.py) include the known answer of 2(kmax - kmin) events a period for sines between several pairs of levels, which a halved LSB fails, event times that follow the comparator delay exactly, which a doubled delay fails, and rejected parameter files that are missing, cut short or garbled.
 
 ## Control logic
 
-The control logic has its own testbench, run by `python3 -m onelac.logicbench` as the `logic` testbench of signoff/onelac.toml. It replays each case in tests/cases/logic through onelac_ctrl in Icarus and compares every output on every clock cycle with the event model. A case is a pair of files: `NAME.in` holds the changes of rst_n, pd, up and dn, and `NAME.out` holds the expected outputs, where a cycle without a line repeats the line before it. The cases are written by `python3 -m onelac.logiccases tests/cases/logic` and cover the fastest legal slope, both clamps, an input parked beyond either end through the wake, pd asserted in every state and released at ten clock phases, the time-stamp wrap with and without a level event, both comparators high at once, and an input that moves through the whole wake. The testbench also runs an Icarus reset test that releases rst_n with the clock running and counts outputs that are unknown after reset. The planted fault tests/faults/ctrl_blanking.patch cuts the blanking to two cycles, and the testbench must fail on it.
+The control logic has its own testbench, run by `python3 -m onelac.posts.clocked_logic` as the `logic` testbench of signoff/onelac.toml. It replays each case in tests/cases/logic through onelac_ctrl in Icarus and compares every output on every clock cycle with the event model. A case is a pair of files: `NAME.in` holds the changes of rst_n, pd, up and dn, and `NAME.out` holds the expected outputs, where a cycle without a line repeats the line before it. The cases are written by `python3 -m onelac.writers.clocked_logic_cases tests/cases/logic` and cover the fastest legal slope, both clamps, an input parked beyond either end through the wake, pd asserted in every state and released at ten clock phases, the time-stamp wrap with and without a level event, both comparators high at once, and an input that moves through the whole wake. The testbench also runs an Icarus reset test that releases rst_n with the clock running and counts outputs that are unknown after reset. The planted fault tests/faults/ctrl_blanking.patch cuts the blanking to two cycles, and the testbench must fail on it.
 
-The logic is taken through the stock OpenROAD flow for sg13g2_stdcell at 8 MHz by onelac/flow.py, the `flow` testbench, with the configuration and constraints in flow/. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The datasheet gives its figures.
+The logic is taken through the stock OpenROAD flow for sg13g2_stdcell at 8 MHz by onelac/posts/clocked_flow.py, the `flow` testbench, with the configuration and constraints in flow/. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, and the script then times the routed layout with its extracted parasitics at each corner alone. The datasheet gives its figures.
 
 ## Clockless variant
 
@@ -189,7 +189,7 @@ After pd falls, the wake delay runs four times for the bias to settle while the 
 | onelac_delay | xschem, cells/ | 15 x 15 um MIM capacitor charged by a 1:1 copy of the window's current, reset while start is low, into an inverter skewed to trip higher where the current is higher |
 | onelac_hctrl | SystemVerilog, rtl/ | handshake control, level and output registers, wake sequence, in kit cells only; each C-element is a majority gate of kit cells with its output fed back |
 
-`make hctrl` synthesises rtl/onelac_hctrl.sv with Yosys to the kit's cells (Liberty at typical) and onelac/hnetlist.py writes build/hctrl/onelac_hctrl.spice, with each instance's pins in the order of the kit's SPICE netlist and the supplies appended. The control is 119 cells (build/hctrl/stat.txt), about 1350 transistors, 23 of them flip-flops. The output register, rtl/onelac_hreg.sv, is written in explicit kit cells, because every path into its flip-flops closes through the offer mutex, where no timing tool sees it: the level passes two delay cells before it is offered, grant_offer drives one kit buffer whose output clocks the register, and the release request is withdrawn only through a delay cell after full and the load multiplexers have settled.
+`make hctrl` synthesises rtl/onelac_hctrl.sv with Yosys to the kit's cells (Liberty at typical) and onelac/writers/clockless_netlist.py writes build/hctrl/onelac_hctrl.spice, with each instance's pins in the order of the kit's SPICE netlist and the supplies appended. The control is 119 cells (build/hctrl/stat.txt), about 1350 transistors, 23 of them flip-flops. The output register, rtl/onelac_hreg.sv, is written in explicit kit cells, because every path into its flip-flops closes through the offer mutex, where no timing tool sees it: the level passes two delay cells before it is offered, grant_offer drives one kit buffer whose output clocks the register, and the release request is withdrawn only through a delay cell after full and the load multiplexers have settled.
 
 ### Levels of verification of the clockless control
 
@@ -198,7 +198,7 @@ No testbench uses a zero-delay model of the control. It is simulated at one of t
 - Transistor level: the control as the kit's cell netlists (build/hctrl/onelac_hctrl.spice). The block testbenches of signoff/clockless.toml, the whole-circuit runs of sweeps/clockless.toml and the copy T of the control-alone testbench use it.
 - Mixed level: the control as its synthesised netlist in Icarus, co-simulated through d_cosim with one input and one output vector and d_cosim's own output delay of 1 ps; the latch, both mutexes, both delays, the analog core and the host stay transistors (spice/onelac_clockless_mixed.spice). The bridges switch with the edges of a kit cell and add no delay, and the latch's and both mutexes' requests carry the block testbenches' seeded noise. The latency ramp of sweeps/clockless_mixed.toml and the copy M of the control-alone testbench use it.
 
-The mixed level's netlist is written by onelac/hdelay.py from the same Yosys run, once for each Liberty corner: every instance carries its rise and fall delays from OpenSTA (flow/hctrl_delays.tcl) with the kit's Liberty and the estimated wire loads of the nets that leave the control (flow/hctrl_loads.tcl; the selects reach both trees), written as inertial delays, and every flip-flop has a monitor of setup, hold, recovery and clock pulse width from the same Liberty (benches/timing_check.v) that raises timing_fault. `make` builds build/hctrl/onelac_hctrl_typ.vvp, _slow.vvp and _fast.vvp, and each testbench picks the one that its corner's liberty parameter names:
+The mixed level's netlist is written by onelac/writers/clockless_delays.py from the same Yosys run, once for each Liberty corner: every instance carries its rise and fall delays from OpenSTA (flow/hctrl_delays.tcl) with the kit's Liberty and the estimated wire loads of the nets that leave the control (flow/hctrl_loads.tcl; the selects reach both trees), written as inertial delays, and every flip-flop has a monitor of setup, hold, recovery and clock pulse width from the same Liberty (benches/timing_check.v) that raises timing_fault. `make` builds build/hctrl/onelac_hctrl_typ.vvp, _slow.vvp and _fast.vvp, and each testbench picks the one that its corner's liberty parameter names:
 
 | Liberty | File | Stands in for |
 |---|---|---|
@@ -208,9 +208,9 @@ The mixed level's netlist is written by onelac/hdelay.py from the same Yosys run
 
 The kit has no Liberty at 0 C or 100 C, so at the extreme corners the mixed level's control runs at the Liberty's temperature, not the corner's. tests/test_hdelay.py runs one path of each written netlist in Icarus against OpenSTA's figure, tight enough that the wrong corner's delays or zero delays fail, makes a monitor fire with data inside the setup window and on recovery, and fails a missing or garbled Liberty or delay file.
 
-ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges that fall inside such a step back, which Icarus takes late (late_inputs, 0 in every run below), and make signoff judges the control-alone rows with onelac/standin.py, which runs the post on the same run folders; signoff/pending holds those rows with the reason.
+ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges that fall inside such a step back, which Icarus takes late (late_inputs, 0 in every run below), and make signoff judges the control-alone rows with onelac/posts/standin.py, which runs the post on the same run folders; signoff/pending holds those rows with the reason.
 
-The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/hcompare.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless-levels` runs all three into results/clockless_levels.md, from which the figures below are taken (schematic, this commit's netlist):
+The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/posts/clockless_control.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless-levels` runs all three into results/clockless_levels.md, from which the figures below are taken (schematic, this commit's netlist):
 
 | Corner | Worst interval error | Intervals | Timing faults | Late inputs | CPU-seconds |
 |---|---|---|---|---|---|
@@ -220,7 +220,7 @@ The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two 
 
 Each input of the mixed-level control is loaded with the typical Liberty capacitance of the cell pins on its net (grant_step 14.4 fF, rst_n 66.5 fF); before those loads the waiting offer's select-to-grant interval differed by 7.8 % at typ, and 3.5 % with them.
 
-The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at every corner) is the offer mutex with the output register as kit transistor cells, a level register of kit flip-flops in front of it and a host. Each case starts from its own reset, fills the register, then races the host's acknowledge of that event against the next step's offer at the mutex, and offers one more step. The acknowledge is placed so that the offset at the mutex steps 3.5 ps over six cases across the span where the mutex decides (each corner places the span's start, arb_lowest in signoff/clockless.toml), after a first case at the middle offset, and each request's arrival is timed at 30 % of the supply, below its NAND input's switching point. Every case must load the raced level, or drop it with ev_lost on the next event, and no flip-flop clocked by a grant may see its data inside the Liberty's setup or hold window (onelac/arbitration.py, on the transistor waveforms, with the Liberty of the corner's process). In the runs of `signoff sim signoff/clockless.toml arbitration --corner tt,slow_cold,fast_hot --samples 0` at this commit (schematic, 7 cases each, about 335 CPU-seconds each):
+The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at every corner) is the offer mutex with the output register as kit transistor cells, a level register of kit flip-flops in front of it and a host. Each case starts from its own reset, fills the register, then races the host's acknowledge of that event against the next step's offer at the mutex, and offers one more step. The acknowledge is placed so that the offset at the mutex steps 3.5 ps over six cases across the span where the mutex decides (each corner places the span's start, arb_lowest in signoff/clockless.toml), after a first case at the middle offset, and each request's arrival is timed at 30 % of the supply, below its NAND input's switching point. Every case must load the raced level, or drop it with ev_lost on the next event, and no flip-flop clocked by a grant may see its data inside the Liberty's setup or hold window (onelac/posts/clockless_arbitration.py, on the transistor waveforms, with the Liberty of the corner's process). In the runs of `signoff sim signoff/clockless.toml arbitration --corner tt,slow_cold,fast_hot --samples 0` at this commit (schematic, 7 cases each, about 335 CPU-seconds each):
 
 | Corner | Offsets swept | Last load, first drop | Longest step | Wrong cases | Least setup, hold margin | Level and full ahead of grant_offer |
 |---|---|---|---|---|---|---|
@@ -334,7 +334,7 @@ The ports of onelac_analog are listed below. The control logic and its co-simula
 
 The measurement is the event extractor in the Python package onelac. It reads the testbench's binary raw file, decodes the events at each ev_valid, builds the ideal hysteretic crossing list of the source waveform, and aligns the two in order by level and direction. An event is accepted for a crossing of T(j) from when the source comes within half an LSB of T(j) until it is half an LSB past it (or turns), plus 620 ns and one timer period. Unmatched crossings are missed events and unmatched events are extra.
 
-The thresholds come from the ramp testbench, which leaves the clock and the logic out. The input rises from 0.0875 V to 0.5 V at 3.125 mV/us and falls back, and the testbench steps the tree selects as the loop would, half an LSB past each threshold, so that each comparator has 2 us to fire and 2 us to recover. A threshold is the input voltage when the comparator output that the step serves crosses vdda/2, each comparator judged at its own threshold. The script onelac/rampbench.py runs benches/ramp.sp with steps of up to 100 ns. Some runs stop with "timestep too small" at a comparator edge (see doc/failures.rst), and the script then resumes the ramp, parked mid-step before the first threshold that the run did not complete, with a shorter step. The resumed runs of a sample are counted in its figure resumed_runs.
+The thresholds come from the ramp testbench, which leaves the clock and the logic out. The input rises from 0.0875 V to 0.5 V at 3.125 mV/us and falls back, and the testbench steps the tree selects as the loop would, half an LSB past each threshold, so that each comparator has 2 us to fire and 2 us to recover. A threshold is the input voltage when the comparator output that the step serves crosses vdda/2, each comparator judged at its own threshold. The script onelac/posts/clocked_ramp.py runs benches/ramp.sp with steps of up to 100 ns. Some runs stop with "timestep too small" at a comparator edge (see doc/failures.rst), and the script then resumes the ramp, parked mid-step before the first threshold that the run did not complete, with a shorter step. The resumed runs of a sample are counted in its figure resumed_runs.
 
 | Folder | Contents |
 |---|---|
