@@ -142,12 +142,22 @@ mismatch: all
 	$(PYTHON) -m onelac.records.sweep mismatch build/mismatch/tt build/mismatch/slow_cold build/mismatch/fast_hot \
 	    --out results/mismatch.md --levels results/mismatch_thresholds.csv
 
-# Each block's shortest testbench and sine_half at the crossings of the corner ranges, outside CI
+# Each block's shortest testbench and sine_half at the crossings of the corner
+# ranges, then the clockless block testbenches and the mixed-level sine_half at
+# fast_hot with vdda low and vddd high, outside CI. signoff sim voids the
+# co-simulated sine_half runs, so that status is not checked and the table's
+# writer runs their post.
 CROSSINGS := slow_cold_fast_rc,fast_hot_low_supply,fast_hot_slow_rc
 crossings: all
 	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) -m onelac.records.sweep crossings build/crossings --out results/crossings.md
+	signoff sim sweeps/crossings_clockless.toml mutex latch delay delay_alone arbitration \
+	    --corner fast_hot_split_supply --samples 0 --out build/crossings_clockless/blocks
+	-signoff sim sweeps/crossings_clockless.toml clockless_sine_half --corner fast_hot_split_supply --samples 0 \
+	    --at polarity=1,-1 --at frequency=10e3 -j 2 --out build/crossings_clockless/mixed
+	$(PYTHON) -m onelac.records.sweep clockless-crossings build/crossings_clockless/blocks \
+	    build/crossings_clockless/mixed --out results/crossings_clockless.md
 
 # Every whole-circuit row of the clockless variant at the mixed level, at every
 # corner it names, outside CI because they do not fit its budget (README).
@@ -160,8 +170,10 @@ MIXED_RUNS := build/clockless_mixed
 SWEEP_JOBS ?= $(shell n=$$(nproc); j=$$(( n / 2 )); echo $$(( j > 0 ? j : 1 )))
 clockless-sweep: all
 	rm -rf $(MIXED_RUNS)
-	-signoff sim sweeps/clockless_mixed.toml $(MIXED_BENCHES) -j $(SWEEP_JOBS) --out $(MIXED_RUNS)
-	$(PYTHON) -m onelac.records.clockless_levels sweep --runs $(MIXED_RUNS) --benches $(MIXED_BENCHES) --out results/clockless_mixed.md
+	-signoff sim sweeps/clockless_mixed.toml $(MIXED_BENCHES) -j $(SWEEP_JOBS) --out $(MIXED_RUNS)/rows
+	-signoff sim sweeps/clockless_mixed.toml clockless_sine_stretch -j $(SWEEP_JOBS) --out $(MIXED_RUNS)/stretch
+	$(PYTHON) -m onelac.records.clockless_levels sweep --runs $(MIXED_RUNS)/rows --runs $(MIXED_RUNS)/stretch \
+	    --benches $(MIXED_BENCHES) clockless_sine_stretch --out results/clockless_mixed.md
 
 # The short mixed-level check that the planted timing fault of signoff/clockless.toml
 # must fail: the latency ramp at tt, judged by its rows at that point

@@ -17,10 +17,11 @@
 .endif
 .csparam step_max={cells == 1 ? 1e-9 : 1e-8}
 * ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices. The mixed
-* level sets it to 20, as the clocked macro's whole-circuit benches do: the
-* latency ramp at tt gave 154.12 ns and a 245.09 ns loop cycle against 154.18
-* and 244.83 ns at 1, in 0.47 of the CPU time. The transistor control keeps 1.
-.csparam xspice_trtol={cells == 1 ? 1 : 20}
+* level sets it back to 7, as every transistor bench runs: at 20, as the
+* clocked macro's benches run, the solver carried the decision latch's storage
+* node to the other state within one 0.47 ns step at slow_cold, with no grant
+* (doc/failures.rst). The transistor control keeps 1.
+.csparam xspice_trtol={cells == 1 ? 1 : 7}
 
 * references through 200 Ohm each, logic supply
 vrh rh 0 0.5

@@ -281,3 +281,30 @@ The first run of benches/control.sp at typ, eight steps with a 20 ps step limit,
 Cause: the transistor copy of the control costs some 250 time points for each cycle of a delay, during the wake and at each step, whatever the delay's length (a 10 ns delay cost as many points as a 30 ns one, and ideal R and C in place of the kit's as many again), and each point solves both copies; chgtol 1e-16 made the run about three times slower; without abstol 1e-13 the kit flip-flops' storage nodes stopped the solver.
 
 Fix: three steps, which still give every interval that the comparison needs, 10 ns delay stand-ins, a 1 ns step limit, and gear integration at reltol 1e-4 and abstol 1e-13. The run at typ takes about 750 CPU-seconds.
+
+Mixed-level whole circuit too slow for CI
+-----------------------------------------
+
+The mixed-level latency ramp cost about 40 CPU-seconds for each simulated microsecond at every corner, so sine_half alone, both halves at the three corners, would have taken some four CPU-hours.
+
+Cause: two. ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which more than doubled the time points of every co-simulated run. And each step of the loop still costs about 1,240 time points at tt, with steps of 3 to 8 ps over the 3.5 ns in which the comparator output, the transistor latch and both transistor mutexes regenerate and some fifteen bridged edges of the control follow, each bridge edge a breakpoint after which the step starts again from a fraction of a picosecond.
+
+Fix: every mixed-level testbench first set trtol to 20 (benches/clockless_rig.inc), as the clocked macro's whole-circuit benches do: the latency ramp at tt gave 154.12 ns of latency and a 245.09 ns loop cycle against 154.18 and 244.83 ns at trtol 1, in 144 CPU-seconds against 306. The control-alone testbench sets it to 7, as every transistor bench runs: its transistor copy's intervals moved by 0.016 ns at most, in 587 CPU-seconds against 841. Two other attempts were run on the same ramp and not kept: 1 ns bridge edges in place of the Liberty's saved 12 % and would lose the edges that the annotation is checked with; trapezoidal integration saved 28 % and moved the latency by 2 ns. trtol 20 then failed at slow_cold (next entry), and the mixed level now sets 7. A mixed-level run still costs some 25 CPU-seconds for each step of the loop, so the whole-circuit rows run outside CI (make clockless-sweep), and signoff/pending says so.
+
+Decision latch flipped by the solver at trtol 20
+------------------------------------------------
+
+The first mixed-level sweep, at trtol 20, gave extra and missed events on sine_half at slow_cold: on the lower half the loop stepped up at k = 7 while the input was falling past T(6), and at k = 0 it stepped down, so the level register wrapped to 31 and the loop walked back down through 28 extra events; the upper half showed the same wrong step at k = 30.
+
+Cause: a rerun of the lower half to 14 us with the latch's inner nodes saved showed incq_b falling from 1.08 V to 0.05 V, and inc rising, within one 0.47 ns time step while grantup stayed at 0 V: nothing drove the set-reset latch, and the solver took the other stable solution of its storage node as the lower comparator's output rose slowly through 0.44 to 0.48 V beside it. At trtol 20 the truncation check passed that step. The latch alone, driven by the same slow edge at the same corner, sets dec as it should.
+
+Fix: the mixed level runs at trtol 7, as every transistor testbench does (benches/clockless_rig.inc). The same rerun at trtol 7 stepped down to 6 at 13.727 us, as the input asks, in 274 CPU-seconds against 342 at trtol 20 with the machine as loaded.
+
+Quiet row counted the arming handshake
+--------------------------------------
+
+The first count of edges on the control's nodes while the input was parked after armed found 21, all within 2.7 ns of armed rising at tt: the watch, its grant and the wake rest line ending the arming handshake.
+
+Cause: the window opened on armed itself, which the handshake raises before its own last edges.
+
+Fix: the window opens 50 ns after armed rises (onelac/posts/clockless.py) and lasts 20 us, inside a park of 21 us after the release's first 2.5 us; the same run then counted no edge on any of the 220 nodes watched.

@@ -29,27 +29,31 @@ def reversals(log):
     return found
 
 
-def late_inputs(t, vectors, names, half, windows):
+def late_inputs(t, vectors, names, half, windows, start=0.0):
     """Edges of the control's inputs that fall inside a step back, where Icarus takes them late.
 
     ngspice calls the co-simulation after each Newton solution and before its
     truncation check, so a time point that is then rejected has already been
     run by Icarus, which cannot go back. An input edge between the retried
     point and the time Icarus reached reaches the logic at that later time.
+    Each edge counts once, with the longest lag of the steps back that hold it;
+    edges before start, while reset holds the control, are left out.
     """
-    late = []
+    late = {}
     for name in names:
         crossings = np.concatenate([edges(t, vectors[name], half), edges(t, vectors[name], half, rising=False)])
+        crossings = crossings[crossings >= start]
         for back, reached in windows:
             for at in crossings[(crossings >= back) & (crossings <= reached)]:
-                late.append((float(at), name, reached - at))
-    return sorted(late)
+                key = (float(at), name)
+                late[key] = max(late.get(key, 0.0), reached - at)
+    return sorted((at, name, lag) for (at, name), lag in late.items())
 
 
-def check(t, vectors, names, half, log):
-    """Print the steps back and the late input edges of a mixed-level run."""
+def check(t, vectors, names, half, log, start=0.0):
+    """Print the steps back and the late input edges of a mixed-level run, from start on."""
     windows = reversals(log)
-    late = late_inputs(t, vectors, names, half, windows)
+    late = late_inputs(t, vectors, names, half, windows, start)
     if windows:
         worst = max(reached - back for back, reached in windows)
         progress(f"{len(windows)} steps back of the co-simulation, the longest {worst * 1e12:.1f} ps")

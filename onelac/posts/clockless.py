@@ -63,7 +63,9 @@ def load(path, level, more=()):
         if len(faults):
             progress(f"a flip-flop's timing check fired at {faults[0] * 1e6:.4f} us (see run.log)")
         figure("timing_faults", int(len(faults) > 0 or vectors[FAULT][0] > half))
-        cosim.check(t, vectors, CONTROL_INPUTS, half, log)
+        # reset holds the control until rst_n rises, so input edges before that change nothing
+        released = edges(t, vectors["rst_n"], half)
+        cosim.check(t, vectors, CONTROL_INPUTS, half, log, float(released[0]) if len(released) else 0.0)
     return t, vectors, half
 
 

@@ -150,15 +150,44 @@ def crossings(args):
     progress(f"wrote {args.out}: {missed} rows not met")
 
 
-def clockless(args):
-    lines = ["# Clockless variant, whole circuit", "", origin(args.command), "",
-             "The whole clockless macro with its control as kit-cell transistors (extracted window core, other "
-             "cells schematic), at 1 ns steps, reltol 1e-4 and abstol 1e-13. Only the runs listed here were made; every other "
-             "row of sweeps/clockless.toml stays open in signoff/pending.", "", *TABLE_HEAD]
-    table, missed = row_table(rows(args.config), [row for folder in args.folders for row in values(folder)])
-    lines += table + ["", f"{missed} rows not met." if missed else "Every row listed is met."]
+def clockless_crossings(args):
+    """The clockless block rows and the mixed-level sine_half at the crossing of the two supplies."""
+    from onelac.posts import standin
+
+    lines = ["# Clockless variant at the crossing of its supplies", "", origin("make crossings"), "",
+             f"The clockless block testbenches and the mixed-level sine_half, both halves, at {args.corner} "
+             f"({args.config}): fast_hot with vdda at its low end and vddd at its high end (extracted window "
+             "core, other cells schematic). The mixed-level figures are sine_half's post run on each run's folder, "
+             "because signoff voids every co-simulated run.", "", "## Block testbenches", "", *TABLE_HEAD]
+    table, missed = row_table(rows(args.config), values(args.blocks))
+    lines += table + ["", "## sine_half at the mixed level", "", *TABLE_HEAD]
+    bench, corners, specs = standin.rows_of(args.config, "clockless_sine_half")
+    wanted = [spec for spec in specs if spec.get("at", {}).get("polarity") and "frequency" not in spec.get("at", {})]
+    for polarity in (1, -1):
+        point = {"frequency": "10e3", "polarity": str(polarity)}
+        where = f"{args.corner} polarity={polarity}"
+        try:
+            folder = standin.find_folder(args.mixed, "clockless_sine_half", args.corner, point, 0)
+            found = standin.figures(bench, corners[args.corner], folder)
+        except ValueError as error:
+            lines += [f"| {spec['name']} | {where} | | {spec.get('unit', '')} | {limit_text(spec)} | failed to run: "
+                      f"{error} |" for spec in wanted]
+            missed += len(wanted)
+            continue
+        for spec in wanted:
+            name = spec["figure"].split(".", 1)[1]
+            if name not in found:
+                lines.append(f"| {spec['name']} | {where} | | {spec.get('unit', '')} | {limit_text(spec)} | not printed |")
+                missed += 1
+                continue
+            met = meets(spec, found[name])
+            missed += not met
+            lines.append(f"| {spec['name']} | {where} | {found[name]:g} | {spec.get('unit', '')} | {limit_text(spec)} "
+                         f"| {'met' if met else 'NOT MET'} |")
+    lines += ["", f"{missed} rows not met." if missed else "Every row is met."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     progress(f"wrote {args.out}: {missed} rows not met")
+    return missed
 
 
 def main(argv=None):
@@ -175,19 +204,20 @@ def main(argv=None):
     command.add_argument("--config", default="sweeps/crossings.toml")
     command.add_argument("--out", required=True)
     command.set_defaults(run=crossings)
-    command = kinds.add_parser("clockless")
-    command.add_argument("folders", nargs="+", help="signoff sim output folders")
-    command.add_argument("--config", default="sweeps/clockless.toml")
-    command.add_argument("--command", default="make clockless", help="the commands that made the runs")
+    command = kinds.add_parser("clockless-crossings")
+    command.add_argument("blocks", help="signoff sim output folder of the block testbenches")
+    command.add_argument("mixed", help="signoff sim output folder of the mixed-level sine_half")
+    command.add_argument("--config", default="sweeps/crossings_clockless.toml")
+    command.add_argument("--corner", default="fast_hot_split_supply")
     command.add_argument("--out", required=True)
-    command.set_defaults(run=clockless)
+    command.set_defaults(run=clockless_crossings)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
+        missed = args.run(args)
     except (OSError, ValueError, KeyError) as error:
         print(f"onelac.records.sweep {args.kind}: error: {error}", file=sys.stderr)
         return 1
-    return 0
+    return int(bool(missed))
 
 
 if __name__ == "__main__":

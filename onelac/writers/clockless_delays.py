@@ -44,14 +44,20 @@ def _attribute(body, name):
     return match.group(1).strip() if match else None
 
 
+def liberty_cell(text, name):
+    """The body of one cell's group in a Liberty library."""
+    match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
+    if not match:
+        raise NetlistError(f"the Liberty file has no cell {name}")
+    body, _ = _group(text, match.end() - 1)
+    return body
+
+
 def liberty_cells(text, names):
     """Pins, output functions and storage of the named cells of a Liberty library."""
     cells = {}
     for name in sorted(names):
-        match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text)
-        if not match:
-            raise NetlistError(f"the Liberty file has no cell {name}")
-        body, _ = _group(text, match.end() - 1)
+        body = liberty_cell(text, name)
         pins, functions, loads = {}, {}, {}
         for pin, inner in _groups(body, "pin"):
             # a pin's own attributes come before its timing groups
@@ -659,11 +665,7 @@ def leakage(design, top, liberty):
     types = [cell["type"] for cell in module["cells"].values() if cell["type"] != "$scopeinfo"]
     power = {}
     for name in set(types):
-        match = re.search(rf"\bcell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", liberty)
-        if not match:
-            raise NetlistError(f"the Liberty file has no cell {name}")
-        body, _ = _group(liberty, match.end() - 1)
-        value = _attribute(body, "cell_leakage_power")
+        value = _attribute(liberty_cell(liberty, name), "cell_leakage_power")
         if value is None:
             raise NetlistError(f"{name}: no cell_leakage_power")
         power[name] = float(value) * scale
