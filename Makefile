@@ -20,7 +20,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set u
 STIMULUS := build/benches/ramp_stimulus.inc
 
 .PHONY: all netlists cosim hctrl stimulus layout layout-png flow demo plots test pytest signoff mismatch crossings clockless \
-	clockless-sweep clockless-check noise kickback source clean
+	clockless-sweep clockless-check crossings-clocked crossings-clockless noise kickback \
+	source clean
 
 all: netlists cosim hctrl stimulus layout
 
@@ -148,10 +149,14 @@ mismatch: all
 # co-simulated sine_half runs, so that status is not checked and the table's
 # writer runs their post.
 CROSSINGS := slow_cold_fast_rc,fast_hot_low_supply,fast_hot_slow_rc
-crossings: all
+crossings: crossings-clocked crossings-clockless
+
+crossings-clocked: all
 	signoff sim sweeps/crossings.toml bias_startup window tree select powerdown sine_half \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) -m onelac.records.sweep crossings build/crossings --out results/crossings.md
+
+crossings-clockless: all
 	signoff sim sweeps/crossings_clockless.toml mutex latch delay delay_alone arbitration \
 	    --corner fast_hot_split_supply --samples 0 --out build/crossings_clockless/blocks
 	-signoff sim sweeps/crossings_clockless.toml clockless_sine_half --corner fast_hot_split_supply --samples 0 \

@@ -224,12 +224,12 @@ Review of the clockless work
      - The clockless whole circuit cannot be verified in CI as simulated: with the control as 1300 kit-cell transistors the 7.5 us latency ramp costs 16 to 18 CPU-minutes, and the rows at every corner some 25 CPU-hours.
      - serious
      - The mixed level: the control as its synthesised netlist in Icarus with the delays of the corner's Liberty (onelac/writers/clockless_delays.py, spice/onelac_clockless_mixed.spice), everything else transistors, each input of the control loaded with its cells' Liberty pin capacitance. The latency ramp costs about 40 CPU-seconds per simulated microsecond at each corner, against 146 at the transistor level.
-     - the latency ramp and its rows at the three corners at the mixed level (sweeps/clockless_mixed.toml, make clockless-levels, results/clockless_levels.md), beside the transistor runs of results/clockless.md; the control alone against its transistor cells (finding 30). Placing the whole-circuit rows at the mixed level into CI: next issue.
+     - every whole-circuit row at the mixed level at every corner it names, outside CI because none fits its budget (make clockless-sweep, results/clockless_mixed.md); the transistor runs of the latency ramp and the wake at three corners and of the slow host and the quiet park at tt beside the mixed level (make clockless, results/clockless.md); the control alone against its transistor cells (finding 30)
    * - 25
      - The quiet-current limit had no bound at fast_hot, as the kit's only fast Liberty is characterised at -40 C.
      - moderate
      - The quiet row is the edge count; the transistor control's vddd current is printed beside the slow and fast leakage sums.
-     - next issue (make clockless)
+     - make clockless: the quiet control's vddd current at tt beside the typical, slow and fast Liberty leakage sums (results/clockless.md)
    * - 26
      - The event register's bundling margin, one delay cell between the level change and grant_offer, was not constrained.
      - moderate
@@ -238,13 +238,13 @@ Review of the clockless work
    * - 27
      - The clockless variant has no power figure.
      - moderate
-     - A mixed-level power row on the full-scale sine and the control's vddd power from the transistor level.
-     - next issue
+     - A mixed-level power row on one period of the full-scale 10 kHz sine at tt (clockless_power, 60 uW, stretch 30 uW), and the control's vddd energy per event from the transistor-level latency ramp, less the mixed level's on the same stimulus.
+     - clockless_power in make clockless-sweep (results/clockless_mixed.md); the energy per event in make clockless (results/clockless.md)
    * - 28
      - The supplies' crossing (vdda 1.14 V, vddd 1.32 V at fast_hot) is not run for the clockless cells.
      - moderate
      - The clockless block benches and the mixed-level sine_half join make crossings.
-     - next issue
+     - make crossings: the clockless block benches and the mixed-level sine_half, both halves, at fast_hot with vdda 1.14 V and vddd 1.32 V (sweeps/crossings_clockless.toml, results/crossings_clockless.md)
    * - 29
      - The output register's sub-nanosecond races pass at the mixed level whatever their margin, and after a release full settles about 0.1 ns after grant_offer can rise.
      - serious
@@ -254,12 +254,12 @@ Review of the clockless work
      - The transistor cross-check could not fail on the control: the control is a few ns of intervals of hundreds, inside the tolerances.
      - serious
      - The control alone, as the kit's transistor cells and as the annotated netlist, at each Liberty's own process, supply and temperature, with its intervals compared edge by edge within 10% (benches/control.sp, onelac/posts/clockless_control.py).
-     - control_interval_error at typ in CI (signoff/hctrl.toml); make clockless-levels at typ, slow and fast (results/clockless_levels.md)
+     - control_interval_error at typ in CI (signoff/hctrl.toml); make clockless at typ, slow and fast (results/clockless.md)
    * - 31
      - The mixed-level rows do not fit CI as listed.
      - serious
-     - The mixed level's rate is measured first at each corner; the rows are placed into CI in the plan's order until the budget is spent, the rest in a recorded make target.
-     - the rate: results/clockless_levels.md; the placing: next issue
+     - The mixed level's rate is measured first at each corner; the rows are placed into CI in the plan's order until the budget is spent, the rest in a recorded make target. Measured, a mixed-level run costs some 25 CPU-seconds for each step of the loop, so sine_half alone, the first in the order, would take about 100 CPU-minutes at the three corners, and no row fits beside the clocked macro: every row runs in make clockless-sweep, and CI runs the mixed-level latency ramp at tt as the planted timing fault's check.
+     - the rate: results/clockless_mixed.md, each run's CPU time; the placing: README, Clockless variant; clockless_rows_outside_ci in signoff/pending
    * - 32
      - Two co-simulated controls cannot share one ngspice run as two d_cosim instances, as the shims keep state in static variables.
      - serious

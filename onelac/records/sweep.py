@@ -154,7 +154,7 @@ def clockless_crossings(args):
     """The clockless block rows and the mixed-level sine_half at the crossing of the two supplies."""
     from onelac.posts import standin
 
-    lines = ["# Clockless variant at the crossing of its supplies", "", origin("make crossings"), "",
+    lines = ["# Clockless variant at the crossing of its supplies", "", origin("make crossings-clockless"), "",
              f"The clockless block testbenches and the mixed-level sine_half, both halves, at {args.corner} "
              f"({args.config}): fast_hot with vdda at its low end and vddd at its high end (extracted window "
              "core, other cells schematic). The mixed-level figures are sine_half's post run on each run's folder, "

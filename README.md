@@ -301,9 +301,11 @@ One testbench at one corner, while you design, is run with `signoff sim signoff/
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`. After `make test`, `make plots` draws the datasheet's threshold and spectrum plots, and `make flow` takes the control logic through the OpenROAD flow into build/flow.
 
-`make clockless` runs the whole-circuit testbenches of the clockless variant with the control as transistors (sweeps/clockless.toml) at every corner, two at a time, and writes results/clockless.md. It takes many CPU-hours (see the clockless results above). To run one of them at one corner, use `signoff sim sweeps/clockless.toml clockless_latency_cells --corner tt --samples 0`. It first runs `make clockless-levels`, which runs the mixed-level latency ramp (sweeps/clockless_mixed.toml) at the three corners and the control-alone testbench (signoff/hctrl.toml) at its three Liberty corners, two at a time, and writes results/clockless_levels.md with the figures, the rows judged and the CPU time of each run: about 5 CPU-minutes for each latency run and 14 for each control run, some 40 minutes of wall time two at a time.
+`make clockless-sweep` runs every whole-circuit row of the clockless variant at the mixed level (sweeps/clockless_mixed.toml) at every corner it names, half the cores at a time, and writes results/clockless_mixed.md with each row at each point and the CPU time of each run; it takes some eight CPU-hours (see the clockless results above). To run one of its testbenches at one corner, use `signoff sim sweeps/clockless_mixed.toml clockless_sine_half --corner tt --samples 0 --at polarity=1`; signoff voids the run (signoff/pending says why), and `python3 -m onelac.posts.standin sweeps/clockless_mixed.toml clockless_sine_half --runs build/signoff/clockless_mixed.sim.clockless_sine_half --corner tt --at polarity=1` judges its rows. `make clockless-check` runs the latency ramp at tt at the mixed level and judges its rows, the check that the planted timing fault must fail.
 
-Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines. Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
+`make clockless` runs the transistor-level cross-check (sweeps/clockless.toml): the latency ramp and the wake at the three corners, and the slow host and the quiet park at tt, with the control as the kit's transistor cells, each beside the mixed-level run of the same stimulus, then the control-alone testbench (signoff/hctrl.toml) at its three Liberty corners, two runs at a time, and writes results/clockless.md. It takes some ten CPU-hours.
+
+Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines, then the clockless block testbenches and the mixed-level sine_half, both halves, at fast_hot with vdda at 1.14 V and vddd at 1.32 V (sweeps/crossings_clockless.toml, results/crossings_clockless.md). Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
 The datasheet measurements run two simulations at a time and also write their tables into results/. `make noise` runs benches/noise.sp (configured in sweeps/datasheet.toml) at tt, slow_cold and fast_hot, and gives each comparator's input-referred noise at mid-scale with an estimate of the rate of false events that it causes. `make kickback` runs sine_half at the same corners, both halves, and measures how far vin leaves the source at each select edge. `make source` runs sine_half at slow_cold and fast_hot, both halves, with its source resistance (the parameter rsource, 1 kOhm in CI) swept from 1 kOhm to 1 MOhm, and then twice more between the last pass and the first failure.
 
