@@ -76,7 +76,7 @@ def sweep(args):
     data = load(args.config)
     benches = [entry for entry in data["bench"] if entry["name"] in args.benches]
     corners = {corner["name"]: corner for corner in data["corner"]}
-    lines = ["# Clockless variant, whole circuit at the mixed level", "", origin(args.command, "onelac/levels.py"), "",
+    lines = ["# Clockless variant, whole circuit at the mixed level", "", origin(args.command, "onelac/records/clockless_levels.py"), "",
              "The control as its synthesised netlist in Icarus with the delays of the corner's Liberty (typical at "
              "tt, slow at slow_cold, fast at fast_hot), everything else transistors, the window core extracted "
              f"and the other cells schematic ({args.config}). Each figure is the bench's post run on the run's "
@@ -205,7 +205,7 @@ def cost(run):
 def compare(args):
     """results/clockless.md: the transistor-level cross-check of the mixed level."""
     lines = ["# Clockless variant, the control as transistors against the mixed level", "",
-             origin(args.command, "onelac/levels.py"), "",
+             origin(args.command, "onelac/records/clockless_levels.py"), "",
              "Each run with the control as the kit's transistor cells (sweeps/clockless.toml, 1 ns steps, "
              "reltol 1e-4, abstol 1e-13, chgtol 1e-16) beside the run of the same stimulus with the control as its "
              "annotated netlist in Icarus (sweeps/clockless_mixed.toml), the window core extracted and the other "

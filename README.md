@@ -195,8 +195,8 @@ After pd falls, the wake delay runs four times for the bias to settle while the 
 
 No testbench uses a zero-delay model of the control. It is simulated at one of two levels.
 
-- Transistor level: the control as the kit's cell netlists (build/hctrl/onelac_hctrl.spice). The block testbenches of signoff/clockless.toml, the whole-circuit runs of sweeps/clockless.toml and the copy T of the control-alone testbench use it.
-- Mixed level: the control as its synthesised netlist in Icarus, co-simulated through d_cosim with one input and one output vector and d_cosim's own output delay of 1 ps; the latch, both mutexes, both delays, the analog core and the host stay transistors (spice/onelac_clockless_mixed.spice). The bridges switch with the edges of a kit cell and add no delay, and the latch's and both mutexes' requests carry the block testbenches' seeded noise. The latency ramp of sweeps/clockless_mixed.toml and the copy M of the control-alone testbench use it.
+- Transistor level: the control as the kit's cell netlists (build/hctrl/onelac_hctrl.spice). The block testbenches of signoff/clockless.toml, the cross-check runs of sweeps/clockless.toml (make clockless) and the copy T of the control-alone testbench use it.
+- Mixed level: the control as its synthesised netlist in Icarus, co-simulated through d_cosim with one input and one output vector and d_cosim's own output delay of 1 ps; the latch, both mutexes, both delays, the analog core and the host stay transistors (spice/onelac_clockless_mixed.spice). The bridges switch with the edges of a kit cell and add no delay, and the latch's and both mutexes' requests carry the block testbenches' seeded noise. Every whole-circuit row of the variant (sweeps/clockless_mixed.toml, make clockless-sweep), the planted timing fault's check and the copy M of the control-alone testbench use it. The netlist also dumps every one of its nets into onelac_hctrl.vcd in the run's folder, from which the quiet row counts edges on every node of the control.
 
 The mixed level's netlist is written by onelac/writers/clockless_delays.py from the same Yosys run, once for each Liberty corner: every instance carries its rise and fall delays from OpenSTA (flow/hctrl_delays.tcl) with the kit's Liberty and the estimated wire loads of the nets that leave the control (flow/hctrl_loads.tcl; the selects reach both trees), written as inertial delays, and every flip-flop has a monitor of setup, hold, recovery and clock pulse width from the same Liberty (benches/timing_check.v) that raises timing_fault. `make` builds build/hctrl/onelac_hctrl_typ.vvp, _slow.vvp and _fast.vvp, and each testbench picks the one that its corner's liberty parameter names:
 
@@ -206,9 +206,9 @@ The mixed level's netlist is written by onelac/writers/clockless_delays.py from 
 | slow | sg13g2_stdcell_slow_1p08V_125C.lib | slow_cold (vddd 1.08 V, 0 C) |
 | fast | sg13g2_stdcell_fast_1p32V_m40C.lib | fast_hot (vddd 1.32 V, 100 C) |
 
-The kit has no Liberty at 0 C or 100 C, so at the extreme corners the mixed level's control runs at the Liberty's temperature, not the corner's. tests/test_hdelay.py runs one path of each written netlist in Icarus against OpenSTA's figure, tight enough that the wrong corner's delays or zero delays fail, makes a monitor fire with data inside the setup window and on recovery, and fails a missing or garbled Liberty or delay file.
+The kit has no Liberty at 0 C or 100 C, so at the extreme corners the mixed level's control runs at the Liberty's temperature, not the corner's. ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device; the mixed level sets it back to 7, as every transistor testbench runs, which halves the time points of a run. trtol 20, as the clocked macro's benches run, let the solver carry the decision latch's storage node to its other state within one step at slow_cold (doc/failures.rst). tests/test_hdelay.py runs one path of each written netlist in Icarus against OpenSTA's figure, tight enough that the wrong corner's delays or zero delays fail, makes a monitor fire with data inside the setup window and on recovery, and fails a missing or garbled Liberty or delay file.
 
-ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges that fall inside such a step back, which Icarus takes late (late_inputs, 0 in every run below), and make signoff judges the control-alone rows with onelac/posts/standin.py, which runs the post on the same run folders; signoff/pending holds those rows with the reason.
+ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges after the release of reset that fall inside such a step back, which Icarus takes late (late_inputs, a row of every mixed-level testbench), and onelac/posts/standin.py judges the mixed-level rows by running each post on the run folders: make signoff for the control-alone rows, make clockless-check for the planted fault and onelac/records/clockless_levels.py for the sweep; signoff/pending holds the control-alone rows with the reason.
 
 The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/posts/clockless_control.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless-levels` runs all three into results/clockless_levels.md, from which the figures below are taken (schematic, this commit's netlist):
 
