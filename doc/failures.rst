@@ -289,7 +289,7 @@ The mixed-level latency ramp cost about 40 CPU-seconds for each simulated micros
 
 Cause: two. ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which more than doubled the time points of every co-simulated run. And each step of the loop still costs about 1,240 time points at tt, with steps of 3 to 8 ps over the 3.5 ns in which the comparator output, the transistor latch and both transistor mutexes regenerate and some fifteen bridged edges of the control follow, each bridge edge a breakpoint after which the step starts again from a fraction of a picosecond.
 
-Fix: every mixed-level testbench first set trtol to 20 (benches/clockless_rig.inc), as the clocked macro's whole-circuit benches do: the latency ramp at tt gave 154.12 ns of latency and a 245.09 ns loop cycle against 154.18 and 244.83 ns at trtol 1, in 144 CPU-seconds against 306. The control-alone testbench sets it to 7, as every transistor bench runs: its transistor copy's intervals moved by 0.016 ns at most, in 587 CPU-seconds against 841. Two other attempts were run on the same ramp and not kept: 1 ns bridge edges in place of the Liberty's saved 12 % and would lose the edges that the annotation is checked with; trapezoidal integration saved 28 % and moved the latency by 2 ns. trtol 20 then failed at slow_cold (next entry), and the mixed level now sets 7. A mixed-level run still costs some 25 CPU-seconds for each step of the loop, so the whole-circuit rows run outside CI (make clockless-sweep), and signoff/pending says so.
+Fix: every mixed-level testbench first set trtol to 20 (benches/clockless_rig.inc), as the clocked macro's whole-circuit benches do: the latency ramp at tt gave 154.12 ns of latency and a 245.09 ns loop cycle against 154.18 and 244.83 ns at trtol 1, in 144 CPU-seconds against 306. The control-alone testbench was set to 7 as well, as every transistor bench runs: at typ its transistor copy's intervals moved by 0.016 ns at most, in 587 CPU-seconds against 841, and slow ran too, but the run at fast stopped with "Timestep too small" at 42 ns, so that testbench keeps trtol 1. Two other attempts were run on the same ramp and not kept: 1 ns bridge edges in place of the Liberty's saved 12 % and would lose the edges that the annotation is checked with; trapezoidal integration saved 28 % and moved the latency by 2 ns. trtol 20 then failed at slow_cold (next entry), and the mixed level now sets 7. A mixed-level run still costs some 25 CPU-seconds for each step of the loop, so the whole-circuit rows run outside CI (make clockless-sweep), and signoff/pending says so.
 
 Decision latch flipped by the solver at trtol 20
 ------------------------------------------------
