@@ -87,6 +87,7 @@ def sweep(args):
              "ngspice's own analysis time (rusage time in the deck) on one core, with other runs sharing the "
              "machine; '(files)' marks a deck that printed none, timed by its run's files.", "", "| Bench | Run | CPU s | Simulated us | CPU s per us |", "|---|---|---|---|---|"]
     missed = 0
+    worst = {}
     for bench in benches:
         _, _, rows = rows_of(args.config, bench["name"])
         read = {}
@@ -118,6 +119,11 @@ def sweep(args):
                     continue
                 figure = found[name]
                 met = ("max" not in row or figure <= row["max"]) and ("min" not in row or figure >= row["min"])
+                # the margin to the nearer bound, least over the row's points
+                margin = min(([row["max"] - figure] if "max" in row else [])
+                             + ([figure - row["min"]] if "min" in row else []))
+                place = f"{corner}{', ' + where if where else ''}"
+                worst.setdefault(row["name"], (row, []))[1].append((margin, figure, place))
                 status = "met" if met else "NOT MET"
                 if row.get("stretch"):
                     status = "stretch, " + ("met" if met else "not met")
@@ -127,7 +133,18 @@ def sweep(args):
                              f"| {limit(row)} | {status} |")
     lines += ["", f"{missed} rows not met or not measured." if missed else
               "Every row is met at every point it names."]
-    Path(args.out).write_text("\n".join(lines + costs) + "\n")
+    summary = ["", "## Each row at its worst point", "", "| Row | Limit | Worst | Margin | Worst at |",
+               "|---|---|---|---|---|"]
+    for name, (row, points) in worst.items():
+        margin, figure, place = min(points, key=lambda item: item[0])
+        tied = [item for item in points if item[0] == margin]
+        if len(tied) == len(points) and len(points) > 1:
+            place = "every point"
+        elif len(tied) > 1:
+            place = f"{place} and {len(tied) - 1} more"
+        summary.append(f"| {name}{' (stretch)' if row.get('stretch') else ''} | {limit(row)} {row.get('unit', '')} "
+                       f"| {figure:g} | {margin:g} | {place} |")
+    Path(args.out).write_text("\n".join(lines + summary + costs) + "\n")
     print(f"wrote {args.out}")
     return missed
 
