@@ -308,3 +308,12 @@ The first count of edges on the control's nodes while the input was parked after
 Cause: the window opened on armed itself, which the handshake raises before its own last edges.
 
 Fix: the window opens 50 ns after armed rises (onelac/posts/clockless.py) and lasts 20 us, inside a park of 21 us after the release's first 2.5 us; the same run then counted no edge on any of the 220 nodes watched.
+
+Clockless loop stepped by supply ripple at fast_hot
+---------------------------------------------------
+
+The mixed-level ripple run at fast_hot delivered 2 extra events: with the input parked at T(15.5), the loop stepped down to 15 at 2.055 us and came back up with the input's ramp. tt and slow_cold met the row.
+
+Cause: not yet found. The lower comparator's output rises some 50 ns after a rising edge of the 1 MHz ripple on vdda (at 2.0005 us), half an LSB from its threshold, and the continuous-time latch takes it at once. Two diagnostic runs of the same bench at fast_hot ruled out settling after the wake: with the ramp started 10 us after the release it trips on the same edge, and with the ripple held off until 6 us it trips on the first rising edge after it. The clocked macro's comparators, parked at T(15.5) on the same ripple at fast_hot, do not trip. Around the comparators the clockless core differs from the clocked one by its two matched delays, which draw copies of the window's bias current, and by the decision latch on up and dn.
+
+Fix: none yet; clockless_ripple_extra at fast_hot stands in signoff/pending with its figure.

@@ -210,7 +210,7 @@ The kit has no Liberty at 0 C or 100 C, so at the extreme corners the mixed leve
 
 ngspice runs the co-simulation after each Newton solution and before its truncation check, so when it then rejects the time point, Icarus has already run to it and cannot go back; the shim prints "Error: time reversal" each time, and signoff voids any run with such a line. Each co-simulated testbench's post counts the control's input edges after the release of reset that fall inside such a step back, which Icarus takes late (late_inputs, a row of every mixed-level testbench), and onelac/posts/standin.py judges the mixed-level rows by running each post on the run folders: make signoff for the control-alone rows, make clockless-check for the planted fault and onelac/records/clockless_levels.py for the sweep; signoff/pending holds the control-alone rows with the reason.
 
-The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/posts/clockless_control.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless-levels` runs all three into results/clockless_levels.md, from which the figures below are taken (schematic, this commit's netlist):
+The control-alone testbench (benches/control.sp, signoff/hctrl.toml) drives two copies of onelac_hctrl with the same stimulus, each with its own decision latch, both mutexes and two delay stand-ins of about 10 ns (a kit poly resistor and MIM capacitor tripping a kit buffer), a host of kit cells and the estimated loads of its outputs: copy T is the kit's transistor cells and copy M the annotated netlist. After the wake, three steps (up, down and up, the last offer waiting on the release of the event before it) give every interval that onelac/posts/clockless_control.py pairs edge by edge between the copies: comparator output to inc or dec, inc or dec to the first select edge, that edge to grant_offer, the release's grant to the waiting offer's grant, done to the enables, and ev_ack to ev_req falling. Every node of the control must switch the same number of times in both copies from the release of reset, and each interval must agree within 10 %. Each corner is one Liberty's own process, supply and temperature. The typical corner is a row in CI; `make clockless` runs all three into results/clockless.md, from which the figures below are taken (schematic; the runs were made at commit a45ccb5, and no later commit has changed the control, its netlists or this testbench, except that the annotated netlist now also dumps its nets):
 
 | Corner | Worst interval error | Intervals | Timing faults | Late inputs | CPU-seconds |
 |---|---|---|---|---|---|
