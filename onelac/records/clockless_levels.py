@@ -87,7 +87,7 @@ def sweep(args):
              "ngspice's own analysis time (rusage time in the deck) on one core, with other runs sharing the "
              "machine; '(files)' marks a deck that printed none, timed by its run's files.", "", "| Bench | Run | CPU s | Simulated us | CPU s per us |", "|---|---|---|---|---|"]
     missed = 0
-    worst = {}
+    worst, unrun = {}, {}
     for bench in benches:
         _, _, rows = rows_of(args.config, bench["name"])
         read = {}
@@ -110,6 +110,7 @@ def sweep(args):
                     lines.append(f"| {row['name']} | {corner} | {where} | | {row.get('unit', '')} | "
                                  f"{limit(row)} | failed to run: {error} |")
                     missed += 1
+                    unrun[row["name"]] = unrun.get(row["name"], 0) + 1
                     continue
                 name = row["figure"].split(".", 1)[1]
                 if name not in found:
@@ -139,9 +140,11 @@ def sweep(args):
         margin, figure, place = min(points, key=lambda item: item[0])
         tied = [item for item in points if item[0] == margin]
         if len(tied) == len(points) and len(points) > 1:
-            place = "every point"
+            place = "every point run"
         elif len(tied) > 1:
             place = f"{place} and {len(tied) - 1} more"
+        if name in unrun:
+            place += f"; {unrun[name]} points did not run"
         summary.append(f"| {name}{' (stretch)' if row.get('stretch') else ''} | {limit(row)} {row.get('unit', '')} "
                        f"| {figure:g} | {margin:g} | {place} |")
     Path(args.out).write_text("\n".join(lines + summary + costs) + "\n")
