@@ -230,15 +230,7 @@ The arbitration testbench (benches/arbitration.sp, in signoff/clockless.toml at 
 
 The gap row allows 0.5 ps beyond 5 ps for the solver's timing of the edges. A negative offset is a release that reaches 30 % of the supply first; the mutex decides between 11 and 42 ps from equal arrival at that level.
 
-The latency ramp at the mixed level (sweeps/clockless_mixed.toml, run by `make clockless-levels` outside CI) gives the same three events as the transistor runs of results/clockless.md at every corner, with no timing fault and no late input. Its figures are from results/clockless_levels.md (schematic, this commit's netlist). The transistor figures are from the runs named in the table above, which were made before the output register gained its second level delay cell, its release delay and its grant buffer, and have not been repeated since:
-
-| Corner | Latency, mixed | Latency, transistors | Loop cycle, mixed | Loop cycle, transistors | CPU-seconds per simulated us, mixed |
-|---|---|---|---|---|---|
-| tt | 154.2 ns | 153.6 ns | 244.8 ns | 244.9 ns | 40.9 |
-| slow_cold | 179.1 ns | 177.9 ns | 300.1 ns | 299.7 ns | 41.4 |
-| fast_hot | 179.3 ns | 179.3 ns | 187.8 ns | 188.2 ns | 38.5 |
-
-At the transistor level the same ramp took 146 CPU-seconds per simulated microsecond at tt. The latency differs by 1.2 ns at most and the loop cycle by 0.4 ns: the control is a few ns of both, so these runs cannot tell the levels apart, and the control-alone comparison above is the test that can fail on the control.
+The whole-circuit cross-check of the two levels, with the control as transistors, is under "Whole circuit" below.
 
 ### Results of the clockless variant
 
@@ -264,22 +256,112 @@ The block rows below are from `signoff run signoff/clockless.toml --only spec` a
 
 D is 185, 241 and 294 ns at fast_hot, tt and slow_cold. The planted fault tests/faults/delay_cap_third.patch draws the delay's capacitor at a third of its area, and delay_floor must fail on it.
 
-The whole-circuit rows are in sweeps/clockless.toml and run outside CI with `make clockless`. With the control as transistors a run must hold 1 ns steps, reltol 1e-4 and abstol 1e-13 (doc/failures.rst gives why), and it then costs 2.4 to 5.3 CPU-minutes for each microsecond simulated at tt, so those rows at every corner (about 640 us simulated) would take 25 to 55 CPU-hours against CI's 100 CPU-minutes. results/clockless.md gives the runs made so far, and every row not run stands in signoff/pending.
+#### Whole circuit
 
-The whole-circuit runs made so far are below, each with `signoff sim sweeps/clockless.toml BENCH --corner CORNER --samples 0` with the extracted window core and the other cells as schematics, and results/clockless.md lists them row by row. The parked runs at slow_cold and the slow host ran with the testbenches of commit 38159e9, the others with those of commit 3fe2d82, and the circuit is the same in both. Those earlier runs had the host of the earlier rig, whose acknowledge came within 50 ns of ev_req, and their parked runs lasted 6 us, which armed inside. Commit 38159e9 empties the host's delay when the request falls, which only the slow host depends on, and runs the parked cases to 10.5 us, because at slow_cold the macro arms only after 6.2 us.
+Every whole-circuit row of the clockless mode is judged at the mixed level, at every corner it names, each case in a run of its own (sweeps/clockless_mixed.toml): the locked sine_half stimulus, both halves, and its 4 mismatch samples at fast_hot; the full-scale 20 kHz sine, both halves; the locked wake stimulus and the input parked at 0.09 V and at 0.51 V; the slow host, acknowledging 2 us after each request on the rising quarter period of the full-scale 20 kHz sine; the latency at 12.57 mV/us with the loop cycle, and the same ramp after the input has been parked 21 us for the quiet row; the locked ripple stimulus; power-down asserted for 4 us, 5 us into the full-scale 10 kHz sine, with a handshake open and the host acknowledging 2 us after each request; and the power at tt over one period of the full-scale 10 kHz sine. Each testbench also has a row for the control's timing monitors (timing_faults) and one for late inputs. The full-scale 40 kHz sine, half a period about each peak, is a stretch figure: its steepest crossings come every 124 ns, faster than the loop cycle.
 
-| Row | Limit | tt | slow_cold | fast_hot | Testbench |
-|---|---|---|---|---|---|
-| Crossing to ev_req at 12.57 mV/us (clockless_latency) | at most 250 ns | 153.6 ns | 177.9 ns | 179.3 ns | clockless_latency |
-| Missed and extra events, three crossings of that ramp | at most 0 | 0 and 0 | 0 and 0 | 0 and 0 | clockless_latency |
-| Latch decision to the enables high again (loop_cycle_ns) | at most 450 ns | 244.9 ns | 299.7 ns | 188.2 ns | clockless_latency |
-| Release to the first correct event, wake stimulus (clockless_wake_first) | at most 10 us | 5.15 us | 5.19 us | 5.05 us | clockless_wake |
-| Wrong events at wake (clockless_wake_wrong) | at most 0 | 0 | 0 | 0 | clockless_wake |
-| Release to armed, input parked at 0.09 V and 0.51 V (clockless_park_armed) | at most 10 us | 5.38 and 5.13 us | 6.50 and 6.20 us | 4.17 and 3.98 us | clockless_park |
-| Wrong events, input parked beyond either end (clockless_park_wrong) | at most 0 | 0 | 0 | 0 | clockless_park |
-| Slow host, 2 us acknowledge: wrong events, unflagged gaps, false flags, missed steps of the level trace | at most 0 each | 0, 0, 0 and 0 (5 events delivered, 4 gaps, each flagged) | not run | not run | clockless_slowhost |
+Each row was costed on its own run before it was placed. At the mixed level a run costs some 25 CPU-seconds for each step of the loop and 2 to 3 for each microsecond in which the loop is quiet, so the cost follows the events, not the length:
 
-The loop cycle is printed by the latency testbench; its row was moved there from sine_half after these runs, so results/clockless.md gives it only as printed in each run's log. The runs took 18.3 CPU-minutes for the latency ramp at tt (7.5 us simulated), 36.6 for the wake at tt (14.5 us) and 41.3 for the slow host at tt (19.5 us), in which each acknowledge came 2.05 us after its request. sine_half (both halves at every corner, and 4 mismatch samples at fast_hot) has not been run: each run simulates 54.5 us, about 2.2 CPU-hours at tt. The first attempt at it, before the solver settings above, stopped on the time step at 6.39 us.
+| Case | Runs | Simulated us | CPU-seconds a run | CPU-minutes, all runs |
+|---|---|---|---|---|
+| sine_half, 10 kHz, both halves | 6 | 54.5 | 835 to 1085 | 98.9 |
+| sine_half, 4 mismatch samples at fast_hot | 4 | 54.5 | 766 to 812 | 52.5 |
+| 20 kHz sine, both halves | 6 | 29.5 | 620 to 704 | 67.6 |
+| 40 kHz sine, both halves (stretch) | 6 | 17.0 | 715 to 776 | 74.8 |
+| wake | 3 | 14.5 | 243 to 257 | 12.5 |
+| input parked at 0.09 V and 0.51 V | 6 | 10.5 | 202 to 242 | 22.4 |
+| slow host | 3 | 19.5 | 294 to 320 | 15.5 |
+| latency ramp | 3 | 7.5 | 109 to 115 | 5.6 |
+| latency ramp after 21 us parked (quiet) | 3 | 28.5 | 117 to 133 | 6.2 |
+| ripple | 3 | 24.5 | 415 to 485 | 22.7 |
+| power-down mid-sine | 3 | 33.5 | 399 to 409 | 20.2 |
+| power, one period at tt | 1 | 104.5 | 1698 | 28.3 |
+| all | 47 | | | 427 |
+
+The order of placement begins with sine_half, both halves at the three corners, at about 99 CPU-minutes, and the next rows in the order (the wake and the parked inputs, 35 CPU-minutes at the three corners) do not fit either: CI's 100 CPU-minutes hold the clocked macro and the clockless block testbenches with a few minutes to spare (the CI runs under "Results" give their time). No row fits, so every one runs in `make clockless-sweep`, whose table, results/clockless_mixed.md, is committed, and signoff/pending says so (clockless_rows_outside_ci). CI runs the mixed level on the latency ramp at tt as the check of the planted timing fault, on a clean copy and on the patched one. The rows below are each at its worst point, from the runs of `make clockless-sweep` in a clone of commit 105cc48, whose 40 kHz runs were made by the same signoff sim command at tt and then at slow_cold and fast_hot (mixed level, window core extracted, other cells schematic):
+
+| Row | Limit | Worst | Margin | Worst at |
+|---|---|---|---|---|
+| clockless_sine_missed | at most 0 events | 0 | 0 | every point run |
+| clockless_sine_extra | at most 0 events | 0 | 0 | every point run |
+| clockless_lost_flags | at most 0 events | 0 | 0 | every point run |
+| clockless_sine_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_sine_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_sine_missed_mismatch | at most 0 events | 0 | 0 | every point run |
+| clockless_sine_extra_mismatch | at most 0 events | 0 | 0 | every point run |
+| clockless_sine_timing_mismatch | at most 0 runs | 0 | 0 | every point run |
+| clockless_sine_late_mismatch | at most 0 edges | 0 | 0 | every point run |
+| clockless_fast_sine_missed | at most 0 events | 0 | 0 | every point run |
+| clockless_fast_sine_extra | at most 0 events | 0 | 0 | every point run |
+| clockless_fast_sine_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_fast_sine_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_sine_40k_missed (stretch) | at most 0 events | 0 | 0 | every point run |
+| clockless_sine_40k_extra (stretch) | at most 0 events | 0 | 0 | every point run |
+| clockless_wake_wrong | at most 0 events | 0 | 0 | every point run |
+| clockless_wake_first | at most 10 us | 5.19318 | 4.80682 | slow_cold |
+| clockless_wake_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_wake_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_park_armed | at most 10 us | 6.53496 | 3.46504 | slow_cold, park = 0.09 |
+| clockless_park_wrong | at most 0 events | 0 | 0 | every point run |
+| clockless_park_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_park_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_slowhost_wrong | at most 0 events | 0 | 0 | every point run |
+| clockless_slowhost_unflagged | at most 0 gaps | 0 | 0 | every point run |
+| clockless_slowhost_false_flags | at most 0 events | 0 | 0 | every point run |
+| clockless_slowhost_trace_missed | at most 0 events | 0 | 0 | every point run |
+| clockless_slowhost_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_slowhost_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_latency | at most 250 ns | 179.319 | 70.681 | fast_hot, t_quiet = 0 |
+| clockless_latency_missed | at most 0 events | 0 | 0 | every point run |
+| clockless_latency_extra | at most 0 events | 0 | 0 | every point run |
+| clockless_loop_cycle | at most 450 ns | 299.996 | 150.004 | slow_cold, t_quiet = 0 |
+| clockless_quiet | at most 0 edges | 0 | 0 | every point run |
+| clockless_latency_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_latency_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_ripple_missed | at most 0 events | 0 | 0 | every point run |
+| clockless_ripple_extra | at most 0 events | 2 | -2 | fast_hot |
+| clockless_ripple_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_ripple_late | at most 0 edges | 0 | 0 | every point run |
+| clockless_powerdown_wrong | at most 0 events | 0 | 0 | every point run |
+| clockless_powerdown_rearm | at most 10 us | 5.01554 | 4.98446 | slow_cold |
+| clockless_powerdown_request | at most 0 runs | 0 | 0 | every point run |
+| clockless_powerdown_unflagged | at most 0 gaps | 0 | 0 | every point run |
+| clockless_powerdown_timing | at most 0 runs | 0 | 0 | every point run |
+| clockless_powerdown_late | at most 0 edges | 1 | -1 | slow_cold |
+| clockless_power | at most 60 uW | 29.8237 | 30.1763 | tt |
+| clockless_power_stretch (stretch) | at most 30 uW | 29.8237 | 0.1763 | tt |
+| clockless_power_timing | at most 0 runs | 0 | 0 | tt |
+
+Two rows are not met, and both stand in signoff/pending with their figures. At fast_hot the locked ripple stimulus gave 2 extra events: with the input parked half an LSB above T(15), the lower comparator's output rises some 50 ns after a rising edge of the 1 MHz ripple on vdda, the latch steps the loop down at once, and the ramp brings it back. It is not settling after the wake: two diagnostic runs tripped on the same edge with the ramp started 10 us after the release, and on the first rising edge after 6 us with the ripple held off until then. The clocked macro's comparators, parked the same way on the same ripple at fast_hot, do not trip. The cause is not found yet (doc/failures.rst). At slow_cold the power-down run took one input edge late: pd_req's rise reached the control 58 ps late inside a step back of the co-simulation; every other row of that run is met.
+
+The planted timing fault (tests/faults/hreg_bundling_delay.patch, a fault of signoff/clockless.toml) clocks the offer straight from the level clock, with the two bundling delay cells before it left out. Every event is still the right one, so an event check or a zero-delay model of the control could not see it; only the setup monitors of the mixed level do. `make clockless-check` runs the latency ramp at tt at the mixed level and judges its rows: on the patched copy clockless_latency_timing fails, the first monitor reporting setup short by 65.9 ps at 4644.229 ns, with the same three events and a latency of 153.4 ns (run by hand on a patched clone of commit ade1fa6, 107 CPU-seconds).
+
+At fast_hot with vdda at 1.14 V and vddd at 1.32 V (finding 28 of the design review), every clockless block row and sine_half at the mixed level, both halves, are met (`make crossings-clockless`, results/crossings_clockless.md, schematic with the extracted window core): the delay margin is 62.3 ns against the 40 ns floor, and sine_half delivers every event with no missed, extra or flagged one, no timing fault and no late input.
+
+#### The control as transistors against the mixed level
+
+`make clockless` runs the latency ramp and the wake at the three corners, and the slow host and the quiet park at tt, with the control as the kit's transistor cells (sweeps/clockless.toml, at 1 ns steps, reltol 1e-4, abstol 1e-13 and chgtol 1e-16), each beside the mixed-level run of the same stimulus, and writes results/clockless.md. Every pair delivered the same events, levels, directions and lost flags in the same order, from the runs of sweeps/clockless.toml run from a copy of the working tree before commit 4b60964, with the same stimuli and netlists as that commit (its quiet run was made while the latency deck's park defaulted to 21 us, and is linked under the folder name that the configuration now gives), and the mixed-level runs of the sweep above; CPU-seconds marked (files) are timed by the run's files, the deck of that copy printing no analysis time (schematic, window core extracted):
+
+| Bench | Corner | Events, transistors | Same events | Figure | Transistors | Mixed | CPU s, transistors | CPU s, mixed | Simulated us |
+|---|---|---|---|---|---|---|---|---|---|
+| clockless_latency_cells | tt | 3 | yes | latency_ns | 154.001 | 154.154 | 1340 | 109 | 7.5 |
+| | | | | loop_cycle_ns | 244.938 | 244.886 | | | |
+| clockless_latency_cells | slow_cold | 3 | yes | latency_ns | 178.457 | 179.068 | 1342 | 115 | 7.5 |
+| | | | | loop_cycle_ns | 299.853 | 299.996 | | | |
+| clockless_latency_cells | fast_hot | 3 | yes | latency_ns | 179.586 | 179.319 | 1299 | 112 | 7.5 |
+| | | | | loop_cycle_ns | 188.254 | 187.779 | | | |
+| clockless_wake_cells | tt | 5 | yes | first_event_us | 5.15471 | 5.15456 | 2600 (files) | 250 | 14.5 |
+| | | | | armed_us | 3.17204 | 3.21439 | | | |
+| clockless_wake_cells | slow_cold | 5 | yes | first_event_us | 5.19297 | 5.19318 | 2913 (files) | 257 | 14.5 |
+| | | | | armed_us | 3.79907 | 3.82765 | | | |
+| clockless_wake_cells | fast_hot | 5 | yes | first_event_us | 5.05528 | 5.05437 | 2565 (files) | 243 | 14.5 |
+| | | | | armed_us | 2.47247 | 2.46601 | | | |
+| clockless_slowhost_cells | tt | 5 | yes | delivered_events | 5 | 5 | 3040 (files) | 316 | 19.5 |
+| | | | | gaps | 4 | 4 | | | |
+| clockless_quiet_cells | tt | 3 | yes | quiet_edges | 0 | 0 | 1659 | 117 | 28.5 |
+| | | | | quiet_vddd_na | 144.888 | 14.9273 | | | |
+
+The control is a few ns of the latency and the loop cycle, so these pairs agree whatever its delays; the control-alone comparison above is the one that can fail on the control. Parked 20 us after armed at tt, no port of the transistor control and no node of its analog cells switched, and vddd drew 144.9 nA, against 14.9 nA at the mixed level, where the control draws nothing: the control itself draws 130.0 nA at 27 C. The Liberty's leakage of its 119 cells sums to 22.4 nA at the typical corner (25 C), 112.9 nA at the slow (125 C) and 45.5 nA at the fast (-40 C), so the transistor models leak some six times the typical Liberty's sum; at fast_hot (100 C) the same difference over the microsecond parked before the ramp is 1985 nA, which no Liberty of the kit bounds (finding 25). The control's own vddd energy, the transistor run's less the mixed run's and its leakage, is 1.87 pJ at tt, 1.44 pJ at slow_cold and 2.53 pJ at fast_hot per event on the latency ramp.
 
 ## Using it
 
@@ -301,9 +383,9 @@ One testbench at one corner, while you design, is run with `signoff sim signoff/
 
 To draw the window core and its picture (doc/window_layout.png), run `make layout layout-png`. After `make test`, `make plots` draws the datasheet's threshold and spectrum plots, and `make flow` takes the control logic through the OpenROAD flow into build/flow.
 
-`make clockless-sweep` runs every whole-circuit row of the clockless variant at the mixed level (sweeps/clockless_mixed.toml) at every corner it names, half the cores at a time, and writes results/clockless_mixed.md with each row at each point and the CPU time of each run; it takes some eight CPU-hours (see the clockless results above). To run one of its testbenches at one corner, use `signoff sim sweeps/clockless_mixed.toml clockless_sine_half --corner tt --samples 0 --at polarity=1`; signoff voids the run (signoff/pending says why), and `python3 -m onelac.posts.standin sweeps/clockless_mixed.toml clockless_sine_half --runs build/signoff/clockless_mixed.sim.clockless_sine_half --corner tt --at polarity=1` judges its rows. `make clockless-check` runs the latency ramp at tt at the mixed level and judges its rows, the check that the planted timing fault must fail.
+`make clockless-sweep` runs every whole-circuit row of the clockless variant at the mixed level (sweeps/clockless_mixed.toml) at every corner it names, half the cores at a time, and writes results/clockless_mixed.md with each row at each point and the CPU time of each run; it takes some seven CPU-hours (427 CPU-minutes in the runs of results/clockless_mixed.md). To run one of its testbenches at one corner, use `signoff sim sweeps/clockless_mixed.toml clockless_sine_half --corner tt --samples 0 --at polarity=1`; signoff voids the run (signoff/pending says why), and `python3 -m onelac.posts.standin sweeps/clockless_mixed.toml clockless_sine_half --runs build/signoff/clockless_mixed.sim.clockless_sine_half --corner tt --at polarity=1` judges its rows. `make clockless-check` runs the latency ramp at tt at the mixed level and judges its rows, the check that the planted timing fault must fail.
 
-`make clockless` runs the transistor-level cross-check (sweeps/clockless.toml): the latency ramp and the wake at the three corners, and the slow host and the quiet park at tt, with the control as the kit's transistor cells, each beside the mixed-level run of the same stimulus, then the control-alone testbench (signoff/hctrl.toml) at its three Liberty corners, two runs at a time, and writes results/clockless.md. It takes some ten CPU-hours.
+`make clockless` runs the transistor-level cross-check (sweeps/clockless.toml): the latency ramp and the wake at the three corners, and the slow host and the quiet park at tt, with the control as the kit's transistor cells, each beside the mixed-level run of the same stimulus, then the control-alone testbench (signoff/hctrl.toml) at its three Liberty corners, two runs at a time, and writes results/clockless.md. It takes some six CPU-hours.
 
 Two sweeps run outside CI and write their tables into results/, which are committed. `make mismatch` runs the threshold ramp over 64 mismatch samples at tt and 16 at each extreme corner. `make crossings` runs each block's shortest testbench and sine_half at the three crossings of the corner ranges that sweeps/crossings.toml defines, then the clockless block testbenches and the mixed-level sine_half, both halves, at fast_hot with vdda at 1.14 V and vddd at 1.32 V (sweeps/crossings_clockless.toml, results/crossings_clockless.md). Together they took 16 minutes of wall time and 107 CPU-minutes on 8 cores.
 
