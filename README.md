@@ -70,31 +70,38 @@ The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run of commit 84e8e52 took 873 s of wall time on 8 cores and 92.0 CPU-minutes (91.5 user and 0.5 system, as `/usr/bin/time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to. A second clean-clone run, of commit 8606f0d with the same testbenches, took 966 s and 101.9 CPU-minutes (101.3 user and 0.6 system), over the 100: the budget holds with no margin, and the clockless benches added here (arbitration about 17 and control about 14 CPU-minutes) are where it must be cut. `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 46 minutes of wall time or more, inside CI's 120. The earlier figures: the CI run of commit 38159e9 took 723 s of wall time on 8 cores and 53.7 CPU-minutes with other runs sharing the machine, and the clocked testbenches alone took 50.6 CPU-minutes in the CI run of commit 067a71c. The table below gives the time of each testbench in the CI run of commit 84e8e52, taken from the start and end of each run's files with the machine fully loaded, so each is somewhat longer than on an idle machine.
+The CI run of commit 6ae8410 (`.ci/run` in a clean clone with an empty HOME) took 816 s of wall time on 8 cores and 90.4 CPU-minutes (89.9 user and 0.4 system, as `/usr/bin/time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to: SIGNOFF PASS on signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml, and SIGNOFF OPEN on signoff/hctrl.toml with only its pending rows, which onelac/posts/standin.py judged met. Against the CI run of commit 8606f0d (966 s, 101.9 CPU-minutes, over the budget), the arbitration and the control-alone testbenches are unchanged, and the planted timing fault adds two mixed-level latency ramps at tt of about two CPU-minutes each. The earlier runs of 84e8e52 took 873 s and 92.0 CPU-minutes with the same testbenches as 8606f0d, so the CPU time of one set of testbenches spreads by some 10 % from run to run on this machine; the budget holds with a margin of that size and no more, and no whole-circuit row of the clockless variant fits into it ("Whole circuit" under "Clockless variant"). `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 45 minutes of wall time or more, inside CI's 120. The table below gives the time of each testbench in the CI run of commit 6ae8410, taken from the first and last file of each run's folder with the machine fully loaded, so each is somewhat longer than on an idle machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
-| ramp (16 mismatch samples) | 16 | 64 s (at most 122 s) | 1031 s |
-| arbitration (clockless, offer mutex and output register) | 3 | 341 s (at most 350 s) | 1024 s |
-| control (clockless control alone, both copies, typ) | 1 | 837 s | 837 s |
-| sine_half (upper and lower half, 4 mismatch samples) | 9 | 83 s (at most 90 s) | 743 s |
-| ripple | 6 | 69 s (at most 75 s) | 414 s |
-| model (block runs, then the two-tone input) | 3 | 125 s (at most 128 s) | 376 s |
-| delay (clockless, 4 mismatch samples at fast_hot) | 7 | 50 s (at most 91 s) | 351 s |
-| sine_full | 1 | 137 s | 137 s |
-| select | 3 | 40 s (at most 54 s) | 119 s |
-| flow | 1 | 112 s | 112 s |
-| wake | 3 | 21 s (at most 22 s) | 62 s |
-| window core alone (window.toml) | 3 | 19 s (at most 22 s) | 58 s |
-| latch (clockless) | 3 | 17 s (at most 18 s) | 51 s |
-| powerdown | 2 | 19 s (at most 19 s) | 37 s |
-| window | 3 | 11 s (at most 11 s) | 34 s |
-| tree | 3 | 9 s (at most 10 s) | 28 s |
-| mutex (clockless) | 3 | 8 s (at most 8 s) | 25 s |
-| bias_startup | 3 | 5 s (at most 6 s) | 16 s |
-| taps | 3 | 3 s (at most 4 s) | 9 s |
-| delay_alone (clockless) | 3 | 1 s (at most 1 s) | 4 s |
-| logic | 1 | 3 s | 3 s |
+| ramp | 16 | 60 s (at most 109 s) | 963 s |
+| arbitration (clockless) | 3 | 303 s (at most 315 s) | 910 s |
+| control (clockless control alone, both copies, typ) | 1 | 778 s (at most 778 s) | 778 s |
+| sine_half | 9 | 78 s (at most 88 s) | 701 s |
+| delay (clockless) | 7 | 57 s (at most 104 s) | 401 s |
+| ripple | 6 | 60 s (at most 62 s) | 359 s |
+| model | 3 | 105 s (at most 106 s) | 314 s |
+| sine_full | 1 | 150 s (at most 150 s) | 150 s |
+| planted timing fault, clean copy (clockless, make clockless-check) | 1 | 129 s (at most 129 s) | 129 s |
+| planted timing fault, patched copy (clockless) | 1 | 126 s (at most 126 s) | 126 s |
+| select | 3 | 40 s (at most 56 s) | 121 s |
+| flow | 1 | 94 s (at most 94 s) | 94 s |
+| latch (clockless) | 3 | 20 s (at most 21 s) | 60 s |
+| wake | 3 | 18 s (at most 18 s) | 54 s |
+| window (window core alone, window.toml) | 3 | 16 s (at most 17 s) | 48 s |
+| powerdown | 2 | 18 s (at most 20 s) | 37 s |
+| planted fault bias_mirror_ratio | 1 | 35 s (at most 35 s) | 35 s |
+| window | 3 | 11 s (at most 11 s) | 33 s |
+| mutex (clockless) | 3 | 10 s (at most 12 s) | 29 s |
+| tree | 3 | 9 s (at most 9 s) | 26 s |
+| bias_startup | 3 | 5 s (at most 5 s) | 16 s |
+| planted fault tree_tap_order | 1 | 12 s (at most 12 s) | 12 s |
+| planted fault ctrl_blanking | 1 | 10 s (at most 10 s) | 10 s |
+| taps | 3 | 3 s (at most 3 s) | 9 s |
+| planted fault delay_cap_third (clockless) | 1 | 5 s (at most 5 s) | 5 s |
+| delay_alone (clockless) | 3 | 2 s (at most 2 s) | 5 s |
+| logic | 1 | 3 s (at most 3 s) | 3 s |
+| planted fault layout_mirror_via (window core alone, window.toml) | 1 | 2 s (at most 2 s) | 2 s |
 
 Eight of the 16 ramp samples of the CI run of commit 38159e9 stopped short once or more and were resumed (six once, one twice, one four times), against seven before the reference capacitors. The capacitors cut each reference's largest excursion at a select edge to 0.59 mV on vrefh and 1.09 mV on vrefl at tt (0.86 and 1.42 mV at fast_hot), from 2.46 and 10.78 mV without them, but they did not cure the stops, so the ramp keeps its resume path and no testbench was given a longer step. Three recorded attempts on the cause are in doc/failures.rst and the design review's finding 17. The ramp's 16 samples at tt took 759.6 CPU-seconds before the capacitors and 885.9 after, in runs made outside CI.
 
@@ -278,6 +285,16 @@ Each row was costed on its own run before it was placed. At the mixed level a ru
 | power, one period at tt | 1 | 104.5 | 1698 | 28.3 |
 | all | 47 | | | 427 |
 
+Which rows run where:
+
+| Level | Where | What |
+|---|---|---|
+| transistors | CI (signoff/clockless.toml) | the mutex, latch, delay and arbitration rows at every corner |
+| mixed against transistors | CI at typ (signoff/hctrl.toml); make clockless at typ, slow and fast | the control alone, every interval within 10 % |
+| mixed | CI, the planted fault's check (make clockless-check) | the latency ramp at tt, on a clean and on a patched copy |
+| mixed | make clockless-sweep (results/clockless_mixed.md) | every whole-circuit row at every corner it names |
+| transistors against mixed | make clockless (results/clockless.md) | the latency ramp and the wake at three corners, the slow host and the quiet park at tt |
+
 The order of placement begins with sine_half, both halves at the three corners, at about 99 CPU-minutes, and the next rows in the order (the wake and the parked inputs, 35 CPU-minutes at the three corners) do not fit either: CI's 100 CPU-minutes hold the clocked macro and the clockless block testbenches with a few minutes to spare (the CI runs under "Results" give their time). No row fits, so every one runs in `make clockless-sweep`, whose table, results/clockless_mixed.md, is committed, and signoff/pending says so (clockless_rows_outside_ci). CI runs the mixed level on the latency ramp at tt as the check of the planted timing fault, on a clean copy and on the patched one. The rows below are each at its worst point, from the runs of `make clockless-sweep` in a clone of commit 105cc48, whose 40 kHz runs were made by the same signoff sim command at tt and then at slow_cold and fast_hot (mixed level, window core extracted, other cells schematic):
 
 | Row | Limit | Worst | Margin | Worst at |
@@ -331,6 +348,7 @@ The order of placement begins with sine_half, both halves at the three corners, 
 | clockless_power | at most 60 uW | 29.8237 | 30.1763 | tt |
 | clockless_power_stretch (stretch) | at most 30 uW | 29.8237 | 0.1763 | tt |
 | clockless_power_timing | at most 0 runs | 0 | 0 | tt |
+| clockless_power_late | at most 0 edges | 0 | 0 | tt |
 
 Two rows are not met, and both stand in signoff/pending with their figures. At fast_hot the locked ripple stimulus gave 2 extra events: with the input parked half an LSB above T(15), the lower comparator's output rises some 50 ns after a rising edge of the 1 MHz ripple on vdda, the latch steps the loop down at once, and the ramp brings it back. It is not settling after the wake: two diagnostic runs tripped on the same edge with the ramp started 10 us after the release, and on the first rising edge after 6 us with the ripple held off until then. The clocked macro's comparators, parked the same way on the same ripple at fast_hot, do not trip. The cause is not found yet (doc/failures.rst). At slow_cold the power-down run took one input edge late: pd_req's rise reached the control 58 ps late inside a step back of the co-simulation; every other row of that run is met.
 

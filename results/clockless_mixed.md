@@ -1,6 +1,6 @@
 # Clockless variant, whole circuit at the mixed level
 
-Written by `make clockless-sweep in a clone of commit 105cc48, its 40 kHz runs by the same signoff sim command run at tt and then at slow_cold and fast_hot` (onelac/records/clockless_levels.py) from commit 8cfaddc on 2026-12-23.
+Written by `make clockless-sweep in a clone of commit 105cc48, its 40 kHz runs by the same signoff sim command run at tt and then at slow_cold and fast_hot` (onelac/records/clockless_levels.py) from commit 6ae8410 with uncommitted changes on 2026-12-23.
 
 The control as its synthesised netlist in Icarus with the delays of the corner's Liberty (typical at tt, slow at slow_cold, fast at fast_hot), everything else transistors, the window core extracted and the other cells schematic (sweeps/clockless_mixed.toml). Each figure is the bench's post run on the run's folder, because signoff voids every co-simulated run (signoff/pending gives the reason). A stretch row is printed and gates nothing.
 
@@ -214,6 +214,7 @@ The control as its synthesised netlist in Icarus with the delays of the corner's
 | clockless_power | tt |  | 29.8237 | uW | at most 60 | met |
 | clockless_power_stretch | tt |  | 29.8237 | uW | at most 30 | stretch, met |
 | clockless_power_timing | tt |  | 0 | runs | at most 0 | met |
+| clockless_power_late | tt |  | 0 | edges | at most 0 | met |
 
 2 rows not met or not measured.
 
@@ -270,6 +271,7 @@ The control as its synthesised netlist in Icarus with the delays of the corner's
 | clockless_power | at most 60 uW | 29.8237 | 30.1763 | tt |
 | clockless_power_stretch (stretch) | at most 30 uW | 29.8237 | 0.1763 | tt |
 | clockless_power_timing | at most 0 runs | 0 | 0 | tt |
+| clockless_power_late | at most 0 edges | 0 | 0 | tt |
 
 ## Cost of each run
 
