@@ -37,7 +37,7 @@ from onelac.writers import clockless_delays as hdelay
 from onelac.lib import raw
 from onelac.lib.events import edges
 from onelac.posts.standin import figures, find_folder, load, row_points, rows_of, value
-from onelac.records.sweep import origin
+from onelac.records.sweep import limit_text, meets, origin
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
 
@@ -108,18 +108,18 @@ def sweep(args):
                     found = read[folder]
                 except (ValueError, raw.RawError) as error:
                     lines.append(f"| {row['name']} | {corner} | {where} | | {row.get('unit', '')} | "
-                                 f"{limit(row)} | failed to run: {error} |")
+                                 f"{limit_text(row)} | failed to run: {error} |")
                     missed += 1
                     unrun[row["name"]] = unrun.get(row["name"], 0) + 1
                     continue
                 name = row["figure"].split(".", 1)[1]
                 if name not in found:
-                    lines.append(f"| {row['name']} | {corner} | {where} | | {row.get('unit', '')} | {limit(row)} "
+                    lines.append(f"| {row['name']} | {corner} | {where} | | {row.get('unit', '')} | {limit_text(row)} "
                                  f"| not printed |")
                     missed += 1
                     continue
                 figure = found[name]
-                met = ("max" not in row or figure <= row["max"]) and ("min" not in row or figure >= row["min"])
+                met = meets(row, figure)
                 # the margin to the nearer bound, least over the row's points
                 margin = min(([row["max"] - figure] if "max" in row else [])
                              + ([figure - row["min"]] if "min" in row else []))
@@ -131,7 +131,7 @@ def sweep(args):
                 else:
                     missed += not met
                 lines.append(f"| {row['name']} | {corner} | {where} | {figure:g} | {row.get('unit', '')} "
-                             f"| {limit(row)} | {status} |")
+                             f"| {limit_text(row)} | {status} |")
     lines += ["", f"{missed} rows not met or not measured." if missed else
               "Every row is met at every point it names."]
     summary = ["", "## Each row at its worst point", "", "| Row | Limit | Worst | Margin | Worst at |",
@@ -145,7 +145,7 @@ def sweep(args):
             place = f"{place} and {len(tied) - 1} more"
         if name in unrun:
             place += f"; {unrun[name]} points did not run"
-        summary.append(f"| {name}{' (stretch)' if row.get('stretch') else ''} | {limit(row)} {row.get('unit', '')} "
+        summary.append(f"| {name}{' (stretch)' if row.get('stretch') else ''} | {limit_text(row)} {row.get('unit', '')} "
                        f"| {figure:g} | {margin:g} | {place} |")
     Path(args.out).write_text("\n".join(lines + summary + costs) + "\n")
     print(f"wrote {args.out}")
@@ -162,9 +162,6 @@ def find_in(roots, bench, corner, point, sample):
             errors.append(str(error))
     raise ValueError(errors[-1] if errors else "no folder of runs given")
 
-
-def limit(row):
-    return " and ".join(f"at {'most' if key == 'max' else 'least'} {row[key]:g}" for key in ("max", "min") if key in row)
 
 
 # Each transistor-level bench and point, beside the mixed-level bench and point of the same stimulus
