@@ -24,9 +24,9 @@ Pins
 
 The macro is the analog core onelac_analog with the control logic onelac_ctrl. You connect the pins below. The selects and the power-down between the two parts are internal.
 
-=========== ========= ====== ============================================================
+=========== ========= ====== ====================================================================
 Pin         Direction Width  Function
-=========== ========= ====== ============================================================
+=========== ========= ====== ====================================================================
 vin         in        1      analog input, 0.1 to 0.5 V
 vrefh       in        1      upper reference, 0.5 V
 vrefl       in        1      lower reference, 0.1 V
@@ -35,14 +35,14 @@ vddd        supply    1      logic supply
 vssa        supply    1      ground
 clk         in        1      8 MHz timer clock
 rst_n       in        1      asynchronous reset, active low, released synchronously
-pd          in        1      power-down request, asynchronous (1 = off)
+pd          in        1      power-down request, asynchronous (1 = off); keep 1 until vdda is up
 ev_valid    out       1      one-cycle strobe per event
 ev_up       out       1      direction of a level event (1 = up)
 ev_level    out       5      level k after the event
 ev_time     out       16     time stamp, in timer periods
 ev_wrap     out       1      the event marks a wrap of the time stamp, with no level change
 armed       out       1      events enabled
-=========== ========= ====== ============================================================
+=========== ========= ====== ====================================================================
 
 Read the event fields only while ev_valid is asserted. rtl/README.md describes the logic's states and its co-simulation wrapper.
 
@@ -131,7 +131,7 @@ Unless a row says otherwise, Min and Max are the extreme values over the three c
      - mV
      - model testbench, CI run, extracted
    * - Threshold shift with vdda, magnitude
-     - mid-scale, vdda +-25 mV, either comparator
+     - window core alone, thresholds from ideal sources, mid-scale, vdda +-25 mV, either comparator; the taps' own shift not included
      - 0.01
      - 0.39
      - 0.39
@@ -295,12 +295,16 @@ Power-down and wake-up
 
 With pd asserted the bias generator, both comparators, the string and the select buffers are off, and both comparator outputs are held low. After pd falls, the logic waits 20 cycles for the bias to settle, finds the input's level by a 5-step binary search on the upper comparator (4 cycles a step), and then waits until both synchronised comparator outputs stay low for three unblanked cycles. armed then rises, 48 cycles (6.0 us) after pd falls. An input that moved during the search gives no catch-up event. The level that the search loads is not reported until the first event, whose ev_level and ev_up give it.
 
+Keep pd asserted until vdda is within its range. The wake-up sequence starts as soon as pd is low after reset, whether or not the analog core is powered: if the logic supply is up, reset released and pd low while vdda is still coming up, the search runs on unpowered comparators and loads a wrong level, and once vdda arrives the loop steps to the input's level and reports each step as an event, though the input crossed no level. Nothing flags these events.
+
 The time stamp runs from reset, also in power-down. Each time it wraps (every 8.19 ms) the logic emits a wrap event (ev_wrap = 1, ev_up = 0, ev_level = k, ev_time = 0), so that you can measure quiet gaps longer than the counter. If a level event falls on the wrap cycle, the level event comes first and the wrap event follows one cycle later with ev_time = 1.
 
 Input source and kickback
 -------------------------
 
 Each select edge kicks the input through the gate capacitance of the comparators' input pairs. With the 1 kOhm source of the testbenches, vin leaves the source by up to -24 mV and +5.6 mV at a select edge and is back within 0.5 mV in 14 ns or less, far inside the 250 ns before the synchroniser samples (`make kickback`, results/kickback.md, sine_half at each corner and both halves, extracted). The largest kicks come at steps that change several select bits at once (k from 8 to 7, or from 17 to 16).
+
+Every figure of this section, the kicks, their settling and the source-resistance limits below, was simulated with the selects driven by the testbenches' co-simulation bridges, with 1 ns edges through 2 kOhm. In the macro the kit cells of the synthesised control drive them; their edges are faster, and a faster edge kicks harder, so expect a larger kick at vin than the table gives.
 
 .. list-table:: Kickback at a select edge, 1 kOhm source
    :header-rows: 1
@@ -385,7 +389,7 @@ onelac/lib/model.py predicts the events of the macro from its source waveform. Y
 - the 33 tap voltages, from a DC run of the string and both trees,
 - each comparator's static threshold against its tap at the bottom, middle and top of the range, interpolated between them,
 - each comparator's delay against the input slope (3.125 to 25 mV/us, interpolated in log slope), and its recovery after a one-LSB step of its threshold,
-- the shift of each threshold with vdda, from the same DC runs at vdda 25 mV high and low,
+- the shift of each threshold with vdda, from the same DC runs of the window core alone at vdda 25 mV high and low, with its thresholds from ideal sources; the taps' own shift with vdda is not included,
 - a cycle model of the control logic (two-flop synchronisers, three cycles of blanking, one step at a time, the clamps, the wake sequence, the time stamp and its wrap), clocked at 8 MHz.
 
 Each comparator's output changes one delay after its input crosses its threshold, or one recovery delay after its threshold steps, and the logic samples it at the clock edges. The model reads its parameters from a JSON file that the model testbench writes at each corner (model_parameters.json in the run folder). A missing or garbled file is rejected.
@@ -439,7 +443,7 @@ The model testbench (`python3 -m onelac.posts.clocked_model`, the model testbenc
      - 119
      - 142
      - 102
-   * - Threshold shift with vdda, upper and lower (mV/V)
+   * - Threshold shift with vdda, upper and lower, window core alone with ideal thresholds, taps' own shift not included (mV/V)
      - +0.37, -0.39
      - +0.01, -0.01
      - +0.27, -0.29

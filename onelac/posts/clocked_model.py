@@ -60,7 +60,8 @@ def fit(corner, vdd, taps, window):
         recovery_up.append(window[f"up_back_{name}"] - step_up)
         recovery_dn.append(window[f"dn_back_{name}"] - step_dn)
 
-    # supply coupling of each threshold, mid-scale
+    # supply coupling of the window core alone, mid-scale, its thresholds from ideal
+    # sources; the taps' own shift with vdda is not in it
     coupling_up = (window["trip_up_high"] - window["trip_up_low"]) / (2 * SHIFT)
     coupling_dn = (window["trip_dn_high"] - window["trip_dn_low"]) / (2 * SHIFT)
 

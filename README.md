@@ -113,11 +113,11 @@ Three more measurements outside CI give the figures below for the datasheet, on 
 |---|---|---|
 | Input-referred noise of each comparator at mid-scale, 1 Hz to 1/(2 x delay) | 84.6 to 116.8 uV rms upper, 164.7 to 236.1 uV rms lower | fast_hot, lower comparator |
 | False events a second from noise alone, input half an LSB from a threshold (estimate) | 1e-148 or less | fast_hot, lower comparator |
-| Input kickback at a select edge, 1 kOhm source | -24.0 mV and +5.6 mV | fast_hot, lower half |
+| Input kickback at a select edge, 1 kOhm source, selects with 1 ns edges through 2 kOhm | -24.0 mV and +5.6 mV | fast_hot, lower half |
 | Time for the kickback to settle within 0.5 mV, 1 kOhm source | 13.6 ns | slow_cold, upper half |
 | Source resistance at which sine_half first fails | 300 kOhm (every run below it that ran passed) | fast_hot, upper half |
 
-The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is known to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
+These kicks were simulated with the selects driven by the co-simulation bridges, 1 ns edges through 2 kOhm; the kit cells of the synthesised control switch faster and kick harder. The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is known to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
 
 The plot below is from `make demo` at commit bcece7f (sine_full at tt, extracted window core). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
 
@@ -146,7 +146,7 @@ The schematic enters each 10/10 um mirror load as two fingers (ng=2), as the lay
 
 ## Event model
 
-onelac/lib/model.py predicts the macro's events from its input waveform: the tap voltages, each comparator's static threshold, its delay against the input slope and its recovery, the thresholds' shift with vdda, and a cycle model of the control logic with its synchronisers, blanking, clamps, wake sequence and 8 MHz time stamp. The model testbench (onelac/posts/clocked_model.py) fits it at each corner to its own block runs, benches/taps.sp and benches/model_window.sp, through the same netlists that sign-off simulates, then runs the whole circuit and the model on the 50 us two-tone input and compares their events. The datasheet gives its parameters at each corner and shows how to run it on your own waveform. Its tests (tests/test_model.py) include the known answer of 2(kmax - kmin) events a period for sines between several pairs of levels, which a halved LSB fails, event times that follow the comparator delay exactly, which a doubled delay fails, and rejected parameter files that are missing, cut short or garbled.
+onelac/lib/model.py predicts the macro's events from its input waveform: the tap voltages, each comparator's static threshold, its delay against the input slope and its recovery, the window core's shift of its thresholds with vdda (the taps' own shift is not included), and a cycle model of the control logic with its synchronisers, blanking, clamps, wake sequence and 8 MHz time stamp. The model testbench (onelac/posts/clocked_model.py) fits it at each corner to its own block runs, benches/taps.sp and benches/model_window.sp, through the same netlists that sign-off simulates, then runs the whole circuit and the model on the 50 us two-tone input and compares their events. The datasheet gives its parameters at each corner and shows how to run it on your own waveform. Its tests (tests/test_model.py) include the known answer of 2(kmax - kmin) events a period for sines between several pairs of levels, which a halved LSB fails, event times that follow the comparator delay exactly, which a doubled delay fails, and rejected parameter files that are missing, cut short or garbled.
 
 ## Control logic
 
