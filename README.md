@@ -117,7 +117,7 @@ Three more measurements outside CI give the figures below for the datasheet, on 
 | Time for the kickback to settle within 0.5 mV, 1 kOhm source | 13.6 ns | slow_cold, upper half |
 | Source resistance at which sine_half first fails | 300 kOhm (every run below it that ran passed) | fast_hot, upper half |
 
-These kicks were simulated with the selects driven by the co-simulation bridges, 1 ns edges through 2 kOhm; the kit cells of the synthesised control switch faster and kick harder. The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is known to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
+The kickback exceeds an LSB, but it is over within about 14 ns, far inside the 250 ns that the synchroniser waits after a select edge. With a higher source resistance the kick grows (to about -115 mV at 200 kOhm, fast_hot) and lasts longer, and at 300 kOhm (fast_hot, upper half) the input had not come back when the comparator was sampled, so an extra event followed. At slow_cold the runs at 100, 300 and 311 kOhm stopped with "timestep too small" during the wake sequence and count neither way, so that corner is known to pass at 96.5 and 210 kOhm and to fail at 459 kOhm.
 
 The plot below is from `make demo` at commit bcece7f (sine_full at tt, extracted window core). The reported level follows the source one LSB behind, and it stops at T(31) and T(0) where the clamps hold it.
 
