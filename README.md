@@ -70,7 +70,7 @@ The figures below were taken from the CI run of commit 38159e9 on 2026-12-22: `.
 
 All four planted faults were caught in that run: two taps of the tree in the wrong order (tree_select_error), a bias output mirror at half its ratio (window_delay_up, which also moves the model's comparator delays), two cycles of blanking in the control logic (logic_bench), and a via left out of the window layout (LVS, in signoff/window.toml). The datasheet, doc/datasheet.rst, gives the characteristics at each corner, the timing, the event model and its parameters, and how to use them.
 
-The CI run of commit 3214072 (`.ci/run` in a clean clone with an empty HOME) took 880 s of wall time on 8 cores and 95.8 CPU-minutes (95.0 user and 0.8 system, as bash's `time` prints them), within the 20 minutes and 100 CPU-minutes that CI is held to: SIGNOFF PASS on signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml, and SIGNOFF OPEN on signoff/hctrl.toml with only its pending rows, which onelac/posts/standin.py judged met. Its testbenches are those of commit 6ae8410, whose CI run took 816 s and 90.4 CPU-minutes, and of commit f498cc1, whose run took 768 s and 85.1 CPU-minutes. Against the CI run of commit 8606f0d (966 s, 101.9 CPU-minutes, over the budget), the arbitration and the control-alone testbenches are unchanged, and the planted timing fault adds two mixed-level latency ramps at tt of about two CPU-minutes each. The earlier runs of 84e8e52 took 873 s and 92.0 CPU-minutes with the same testbenches as 8606f0d, so the CPU time of one set of testbenches spreads by some 10 % from run to run on this machine (85.1 to 95.8 CPU-minutes over the last three runs); the budget holds with a margin of that size and no more, and no whole-circuit row of the clockless variant fits into it ("Whole circuit" under "Clockless variant"). `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is about 45 minutes of wall time or more, inside CI's 120. The table below gives the time of each testbench in the CI run of commit 6ae8410, taken from the first and last file of each run's folder with the machine fully loaded, so each is somewhat longer than on an idle machine.
+The CI run of commit cdfab57 (`.ci/run` in a clean clone with an empty HOME and a copy of the shared documents beside it) took 973 s of wall time on 8 cores and 105.8 CPU-minutes (104.8 user and 1.0 system, as bash's `time` prints them). That is inside the 20 minutes of wall time but over the 100 CPU-minutes that CI is held to. It ended in SIGNOFF PASS on signoff/clockless.toml, signoff/onelac.toml and signoff/window.toml, and SIGNOFF OPEN on signoff/hctrl.toml with only its pending rows, which onelac/posts/standin.py judged met. The same testbenches took 880 s and 95.8 CPU-minutes in the run of commit 3214072 earlier the same day, 816 s and 90.4 CPU-minutes in that of 6ae8410, and 768 s and 85.1 CPU-minutes in that of f498cc1. Between the last two runs every configuration's time rose by about a tenth, so the rise came from the machine and not from one testbench. Against the CI run of commit 8606f0d (966 s, 101.9 CPU-minutes), the arbitration and the control-alone testbenches are unchanged, and the planted timing fault adds two mixed-level latency ramps at tt of about two CPU-minutes each. The earlier runs of 84e8e52 took 873 s and 92.0 CPU-minutes with the same testbenches as 8606f0d. The CPU time of one set of testbenches therefore spreads by about a quarter from run to run on this machine (85.1 to 105.8 CPU-minutes over the last four runs), and the 100 CPU-minute budget is not held with the present testbenches. No whole-circuit row of the clockless variant fits into it either ("Whole circuit" under "Clockless variant"). `make signoff` runs the configurations in three lanes at once: signoff/hctrl.toml on one core, signoff/onelac.toml on half of them, and the others in turn on the rest. On a machine with 2 cores, where the lanes share both, that is at least 53 minutes of wall time (the CPU time of the run of cdfab57 over two cores), inside CI's 120. The table below gives the time of each testbench in the CI run of commit 6ae8410, taken from the first and last file of each run's folder with the machine fully loaded, so each is somewhat longer than on an idle machine.
 
 | Testbench | Runs | Time of one run | Total |
 |---|---|---|---|
